@@ -10,6 +10,7 @@ BITS = 4
 LSB = FULL_SCALE / 2**BITS
 
 CODE_COLUMNS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+FIRE_COLUMN = "v(xadc.fire)"
 
 
 class BenchDataError(Exception):
@@ -92,19 +93,23 @@ def samples(data, vdd):
         "valid": logic_at(time, column(data, "v(valid)"), read, vdd),
         "code": code_at(data, read, vdd),
     }
-    if "v(fire)" in data:
-        rows["fire"] = logic_at(time, data["v(fire)"], taken, vdd)
+    if FIRE_COLUMN in data:
+        rows["fire"] = logic_at(time, data[FIRE_COLUMN], taken, vdd)
     return rows
 
 
-def convert_errors(rows, wanted):
-    """Wrong codes in uniform mode: wrong VALID codes, gaps after the first VALID, and missing samples."""
+def convert_errors(rows, wanted, offset=0):
+    """Wrong codes in uniform mode: wrong VALID codes, gaps after the first VALID, and missing samples.
+
+    offset shifts the expected code, for inputs whose thresholds are crossed on purpose.
+    """
     valid = rows["valid"]
     if not valid.any():
         return wanted
     first = np.argmax(valid)
     window = slice(first, first + wanted)
-    wrong = np.count_nonzero(valid[window] & (rows["code"][window] != rows["expected"][window]))
+    expected = rows["expected"][window] + offset
+    wrong = np.count_nonzero(valid[window] & (rows["code"][window] != expected))
     gaps = np.count_nonzero(~valid[window])
     missing = max(0, wanted - len(valid[window]))
     return int(wrong + gaps + missing)
@@ -113,7 +118,7 @@ def convert_errors(rows, wanted):
 def compressive_mismatches(rows, after):
     """Periods after a time whose VALID disagrees with FIRE, or whose VALID code is wrong."""
     if "fire" not in rows:
-        raise BenchDataError("vector v(fire) missing")
+        raise BenchDataError(f"vector {FIRE_COLUMN} missing")
     keep = rows["taken"] > after
     fire = rows["fire"][keep]
     valid = rows["valid"][keep]
@@ -139,7 +144,7 @@ def wakeup(rows, release, end, period):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: adc_codes.py convert|compressive|wakeup [DATAFILE]")
+        raise SystemExit("usage: adc_codes.py convert|bubble|compressive|wakeup [DATAFILE]")
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[2] if len(argv) > 2 else os.path.join(folder, f"{mode}.dat")
@@ -151,6 +156,9 @@ def main(argv):
     if mode == "convert":
         print(f"code_errors = {convert_errors(rows, 32)}")
         print(f"samples = {int(np.count_nonzero(rows['valid']))}")
+    elif mode == "bubble":
+        # thresholds k and k + 1 are crossed around each input, so bubble correction gives code k - 1
+        print(f"bubble_errors = {convert_errors(rows, 9, offset=-1)}")
     elif mode == "compressive":
         pd = column(data, "v(pd)")
         release = crossings(data["time"], pd, vdd / 2, rising=False)

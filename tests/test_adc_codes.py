@@ -34,7 +34,7 @@ def synthetic(levels, fire=None, latency=1, bit_order=(3, 2, 1, 0), release=None
             code_out[index] = code
             valid_out[index] = True
     data = {"time": time, "v(clk)": clock, "v(vin)": vin, "v(valid)": valid_out * VDD,
-            "v(fire)": (fire[tick] & (raw_tick < ticks)) * VDD}
+            adc_codes.FIRE_COLUMN: (fire[tick] & (raw_tick < ticks)) * VDD}
     for position, name in enumerate(adc_codes.CODE_COLUMNS):
         data[name] = ((code_out >> bit_order[position]) & 1) * VDD
     if release is not None:
@@ -100,6 +100,15 @@ def test_too_few_samples_count_as_errors():
     assert adc_codes.convert_errors(rows, 32) == 32 - 20
 
 
+def test_bubble_offset_expects_the_lower_code():
+    levels = [-0.1625, 0.0125, 0.1625] * 4
+    rows = adc_codes.samples(synthetic(levels), VDD)
+    assert adc_codes.convert_errors(rows, 9) == 0
+    assert adc_codes.convert_errors(rows, 9, offset=-1) == 9
+    rows["code"] = rows["code"] - 1
+    assert adc_codes.convert_errors(rows, 9, offset=-1) == 0
+
+
 def test_compressive_valid_follows_fire():
     fire = [n % 3 == 0 for n in range(40)]
     rows = adc_codes.samples(synthetic(pattern(40), fire=fire), VDD)
@@ -111,7 +120,7 @@ def test_compressive_valid_follows_fire():
 def test_compressive_stale_valid_is_caught():
     fire = [n % 3 == 0 for n in range(40)]
     data = synthetic(pattern(40), fire=fire)
-    data["v(fire)"] = np.roll(data["v(fire)"], 40)
+    data[adc_codes.FIRE_COLUMN] = np.roll(data[adc_codes.FIRE_COLUMN], 40)
     rows = adc_codes.samples(data, VDD)
     mismatches, _ = adc_codes.compressive_mismatches(rows, 0.0)
     assert mismatches > 10

@@ -1,0 +1,31 @@
+flash_adc compressive bench, FACTOR 1, a new code centre every tick
+.param fclk_mhz=500
+.param per={1u/fclk_mhz}
+.param tedge=50p
+.param trelease={10.7*per}
+.param tfirst={11*per}
+.param tstop={tfirst+92*per}
+.include benches/converter_fixture.spice
+
+* code (5n + 3) mod 16 at tick n, so a stale code is always wrong
+.func code(n) {5*n+3-16*floor((5*n+3)/16)}
+.func level(n) {(code(n)-7.5)*25m}
+.func tick(t) {floor((t-tfirst)/per)}
+.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
+
+Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
+Vfactor2 factor2 0 0
+Vfactor1 factor1 0 0
+Vfactor0 factor0 0 {vdd}
+
+.tran 10p {tstop}
+
+.control
+save v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) v(xadc.fire)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata compressive.dat v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) v(xadc.fire)
+.endc
+.end
