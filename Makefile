@@ -24,3 +24,37 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 .PHONY: all netlist sampler
+
+# sampler synthesised into kit cells
+STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SAMPLER_PORTS := VDD VSS CLK PD FACTOR2 FACTOR1 FACTOR0 FIRE
+
+sampler: build/sampler/sampler.spice
+
+SAMPLER_YOSYS := read_slang rtl/sampler.sv; synth -top sampler -flatten; \
+  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); \
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+  tee -o build/sampler/stat.txt stat -liberty $(STDCELL_LIB); \
+  write_verilog -noattr build/sampler/sampler.v; write_json build/sampler/sampler.json
+
+build/sampler/sampler.json: rtl/sampler.sv
+	@mkdir -p build/sampler
+	yosys -q -l build/sampler/yosys.log -p '$(SAMPLER_YOSYS)'
+
+build/sampler/sampler.spice: build/sampler/sampler.json scripts/json_to_spice.py
+	$(PYTHON) scripts/json_to_spice.py $< $(STDCELL_SPICE) $@ --top sampler --ports '$(SAMPLER_PORTS)'
+
+# checks
+deps:
+	$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+convert: deps all
+	$(SIGNOFF) sim signoff/adc.toml convert --corner tt
+
+test: deps all pytest
+	$(SIGNOFF) run signoff/adc.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+.PHONY: deps pytest convert test
