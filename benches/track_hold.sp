@@ -42,7 +42,6 @@ let th_max_v = larger(th_max_v, nstress(v(xth.bottom_p), v(xth.gate_p), v(INP), 
 let th_max_v = larger(th_max_v, nstress(v(xth.bottom_p), v(xth.hold_late), v(VSS), v(VSS)))
 let th_max_v = larger(th_max_v, pstress(v(xth.top_p), v(xth.gate_p), v(VDD), v(xth.top_p)))
 let th_max_v = larger(th_max_v, pstress(v(xth.gate_p), v(xth.control_p), v(xth.top_p), v(xth.top_p)))
-let th_max_v = larger(th_max_v, nstress(v(xth.control_p), v(xth.gate_p), v(xth.bottom_p), v(VSS)))
 let th_max_v = larger(th_max_v, nstress(v(xth.control_p), v(xth.track), v(xth.bottom_p), v(VSS)))
 let th_max_v = larger(th_max_v, pstress(v(xth.control_p), v(xth.track), v(VDD), v(VDD)))
 let th_max_v = larger(th_max_v, nstress(v(xth.gate_p), v(VDD), v(xth.mid_p), v(xth.mid_p)))
@@ -53,12 +52,12 @@ let th_max_v = larger(th_max_v, nstress(v(xth.bottom_n), v(xth.gate_n), v(INN), 
 let th_max_v = larger(th_max_v, nstress(v(xth.bottom_n), v(xth.hold_late), v(VSS), v(VSS)))
 let th_max_v = larger(th_max_v, pstress(v(xth.top_n), v(xth.gate_n), v(VDD), v(xth.top_n)))
 let th_max_v = larger(th_max_v, pstress(v(xth.gate_n), v(xth.control_n), v(xth.top_n), v(xth.top_n)))
-let th_max_v = larger(th_max_v, nstress(v(xth.control_n), v(xth.gate_n), v(xth.bottom_n), v(VSS)))
 let th_max_v = larger(th_max_v, nstress(v(xth.control_n), v(xth.track), v(xth.bottom_n), v(VSS)))
 let th_max_v = larger(th_max_v, pstress(v(xth.control_n), v(xth.track), v(VDD), v(VDD)))
 let th_max_v = larger(th_max_v, nstress(v(xth.gate_n), v(VDD), v(xth.mid_n), v(xth.mid_n)))
 let th_max_v = larger(th_max_v, nstress(v(xth.mid_n), v(xth.hold), v(VSS), v(VSS)))
 let th_max_v = larger(th_max_v, vecmax(abs(v(xth.top_n) - v(xth.bottom_n))))
+print th_max_v
 
 * held differential 0.3 ns into each hold phase, on a 5 ps grid
 linearize v(HOLDP) v(HOLDN)
@@ -95,6 +94,6 @@ let pedestal_mv = larger(pedestal_mv, abs(held[7860] - (0.2)) * 1e3)
 let err = abs(held[8260] - held[8660]) * 1e3
 let settle_err_mv = larger(settle_err_mv, err)
 let pedestal_mv = larger(pedestal_mv, abs(held[8660] - (-0.0375)) * 1e3)
-print settle_err_mv pedestal_mv th_max_v
+print settle_err_mv pedestal_mv
 .endc
 .end

@@ -1,0 +1,31 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+L 4 -100 -20 100 -20 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -20 -100 120 {}
+L 4 100 -20 100 120 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
+L 4 -120 0 -100 0 {}
+T {VDD} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
+L 4 -120 20 -100 20 {}
+T {VSS} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=IBIAS dir=in}
+L 4 -120 40 -100 40 {}
+T {IBIAS} -95 34 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=PD dir=in}
+L 4 -120 60 -100 60 {}
+T {PD} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=NBIAS dir=out}
+L 4 -120 80 -100 80 {}
+T {NBIAS} -95 74 0 0 0.15 0.15 {}
+T {@symname} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
