@@ -58,3 +58,20 @@ test: deps all pytest
 	$(SIGNOFF) run signoff/adc.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 .PHONY: deps pytest convert test
+
+# synthesised sampler in ngspice at tt, about 12 minutes
+build/sampler/tt/run.log: benches/sampler_netlist.sp build/sampler/sampler.spice
+	@mkdir -p build/sampler/tt
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/sampler/tt/
+	echo "set num_threads=1" >>build/sampler/tt/.spiceinit
+	{ echo '* sampler netlist at tt'; \
+	  echo '.lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt'; \
+	  echo '.include $(STDCELL_SPICE)'; \
+	  echo '.option method=gear reltol=1e-4'; echo '.temp 27'; echo '.param vdd=1.2'; \
+	  sed -e '1d' -e 's|^.include build/|.include $(CURDIR)/build/|' benches/sampler_netlist.sp; } >build/sampler/tt/run.sp
+	cd build/sampler/tt && ngspice -b run.sp >run.log 2>&1
+	@grep -E '^fire_(mismatches|rise_ps|fall_ps) =' $@
+
+sampler_sim: build/sampler/tt/run.log
+
+.PHONY: sampler_sim
