@@ -54,18 +54,25 @@ xload qb q vdd vss sg13g2_inv_1
 run
 let half = v(vdd)[0] / 2
 
-* decisions, sampled just before the next strobe
-meas tran q1 find v(q) at=3.25n
-meas tran q2 find v(q) at=5.25n
-meas tran q3 find v(q) at=7.25n
-meas tran q4 find v(q) at=9.25n
-meas tran q5 find v(q) at=11.25n
-meas tran q6 find v(q) at=13.25n
-meas tran q7 find v(q) at=15.25n
+* decisions while STROBE is high, and Q held until the next STROBE
 meas tran q0 find v(q) at=1.9n
+meas tran q1 find v(q) at=3.9n
+meas tran q2 find v(q) at=5.9n
+meas tran q3 find v(q) at=7.9n
+meas tran q4 find v(q) at=9.9n
+meas tran q5 find v(q) at=11.9n
+meas tran q6 find v(q) at=13.9n
+meas tran h0 find v(q) at=3.25n
+meas tran h1 find v(q) at=5.25n
+meas tran h2 find v(q) at=7.25n
+meas tran h3 find v(q) at=9.25n
+meas tran h4 find v(q) at=11.25n
+meas tran h5 find v(q) at=13.25n
+meas tran h6 find v(q) at=15.25n
 let decision_above = q1 gt half
 let decision_below = q3 gt half
-let errors = (q0 gt half) + (q1 lt half) + (q2 lt half) + (q3 gt half) + (q4 gt half) + (q5 lt half) + (q6 lt half) + (q7 gt half)
+let errors = (q0 gt half) + (q1 lt half) + (q2 lt half) + (q3 gt half) + (q4 gt half) + (q5 lt half) + (q6 lt half)
+let errors = errors + (h0 gt half) + (h1 lt half) + (h2 lt half) + (h3 gt half) + (h4 gt half) + (h5 lt half) + (h6 lt half)
 
 * latch delay, STROBE rise to Q valid, both directions
 meas tran rise_delay trig v(strobe) val=$&half td=3n rise=1 targ v(q) val=$&half td=3n rise=1
