@@ -19,7 +19,10 @@ Vfactor2 factor2 0 0
 Vfactor1 factor1 0 0
 Vfactor0 factor0 0 {vdd}
 
-.tran 10p {tstop}
+* whole-converter runs relax reltol to the default and let idle stretches take 100 ps steps,
+* which halves the CPU time, because every code is decided at least 12.5 mV from a threshold
+.option reltol=1e-3
+.tran 25p {tstop} 0 100p
 
 .control
 save v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) v(xadc.fire)

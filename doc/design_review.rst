@@ -1,0 +1,86 @@
+Design review record
+====================
+
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases by hand. Each finding below gives the failing case, its severity, the fix as built
+and the run that covers it. A run marked *here* was made on the transistor-level converter with the
+figures quoted in the README; *to come* means the covering run does not exist yet.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering test
+   * - R1
+     - Sampler clocked straight from CLK draws about 190 uA in power-down with the clock running
+     - High
+     - A kit NAND2 with PD is the first gate on CLK in ``flash_adc``, and the sampler is simulated as
+       synthesised kit cells in every converter bench. Bench drivers run from their own supply.
+     - ``wakeup`` at tt, row ``pd_current`` (here)
+   * - R2
+     - First VALID sample after wake-up froze the hold voltage left from power-down
+     - High
+     - ``track_hold`` sits in hold with its boost capacitors precharged while PD is high, and tracks
+       as soon as PD falls, through the whole wait.
+     - ``wakeup`` with the input at the opposite end during power-down, row ``wakeup`` (here)
+   * - R3
+     - At FACTOR 5 a wake-up could wait 96 ticks for its first fire
+     - High
+     - The sampler forces the first tick after its 24-tick wait to fire and synchronises the PD
+       release with two flip-flops.
+     - ``logic`` bench (first FIRE for every FACTOR and several release phases) and ``wakeup`` at
+       FACTOR 5 (here)
+   * - R4
+     - A pull-down on a boosted node holds about 2 V at ff_cold
+     - High
+     - The boosted gates are pulled down only through an NMOS cascode with its gate at VDD.
+     - ``th_max_v`` printed by ``convert`` and ``wakeup``, own row ``th_stress`` at 1.5 V (here)
+   * - R5
+     - Latch decided on the previous sample when CONNECT rose with STROBE
+     - High
+     - CONNECT is high through tracking and hold and low only around the falling STROBE edge.
+     - ``convert`` at tt (here) and ff_cold (to come in the corner run), ``slice`` bench
+   * - R6
+     - Comparators 1 and 15 lose gain at ff_cold, and their tails lose headroom at ss_cold
+     - Medium
+     - Degenerated preamp pairs longer than minimum, and the offset and trim benches measure
+       comparator 15 and the worst of all fifteen.
+     - ``offset`` at every corner (row ``offset_sigma``), ``trim`` (row ``trim_step``)
+   * - R7
+     - A NAND SR latch reads all ones when the double-tail outputs rest low
+     - High
+     - ``sr_latch`` is a cross-coupled NOR pair.
+     - ``slice`` bench and ``convert`` (here)
+   * - R8
+     - CAPTURE setup violated at ss_hot and VALID marked a stale code in compressive mode
+     - High
+     - STROBE follows the hold edge by a fixed delay, FIRE is registered at the sampling edge, and
+       CODE and VALID load on the falling CAPTURE edge one period later.
+     - ``compressive`` at tt, own row ``compressive`` (here); ``convert`` at ss_hot
+   * - R9
+     - An REFN-side switch cut the ladder span by 17 percent at ss_cold
+     - High
+     - One PMOS switch at the REFP end of a ladder above 5 kOhm.
+     - ``ladder`` at ss_cold and ff_cold, own rows ``ladder_error`` and ``ladder_switch``
+   * - R10
+     - Trim bench searched fifteen comparators one after another, 37 minutes a run
+     - Medium
+     - Each comparator has its own input source and all fifteen are searched in parallel.
+     - ``trim`` at tt, timed in the README's CPU table
+   * - R11
+     - CI wall time of 50 minutes or more
+     - Medium
+     - Faults aim at short rows, and block benches are kept short.
+     - Per-bench CPU times in the README
+   * - R12
+     - Ideal SNDR overstated as 24.8 dB
+     - Low
+     - The model budget is 23.8 dB, against an ideal 24.3 dB.
+     - SNDR measurement test (to come with the model)
