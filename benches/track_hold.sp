@@ -19,11 +19,11 @@ rinn inn_source INN 100
 
 xth VDD VSS INP INN HOLDP HOLDN SAMPLE PD track_hold
 
-* fifteen comparator input gates per side, sg13_lv_nmos W=4u L=0.5u as in the preamp pairs
+* fifteen comparator input gates per side, as the preamp input pairs
 vdrain load_drain 0 0.9
 vsource load_source 0 0.3
-xloadp load_drain HOLDP load_source VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xloadn load_drain HOLDN load_source VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadp load_drain HOLDP load_source VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=15 as=3.4p ad=1.7p ps=21.36u pd=0.68u
+xloadn load_drain HOLDN load_source VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=15 as=3.4p ad=1.7p ps=21.36u pd=0.68u
 
 .control
 save v(INP) v(INN) v(HOLDP) v(HOLDN) v(VDD) v(VSS) v(xth.hold) v(xth.track) v(xth.hold_late) v(xth.gate_p) v(xth.top_p) v(xth.bottom_p) v(xth.control_p) v(xth.mid_p) v(xth.gate_n) v(xth.top_n) v(xth.bottom_n) v(xth.control_n) v(xth.mid_n)

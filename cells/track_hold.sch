@@ -119,13 +119,10 @@ C {sg13g2_pr/cap_cmim.sym} 2000 1100 0 0 {name=C_boost_p model=cap_cmim w=18e-6 
 C {devices/lab_pin.sym} 2000 1070 0 1 {name=l112 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 2000 1130 0 1 {name=l113 sig_type=std_logic lab=bottom_p}
 T {0.49 pF, ten times the gate load} 2060 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C_hold_p model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 1 {name=l116 sig_type=std_logic lab=HOLDP}
-C {devices/lab_pin.sym} 0 1430 0 1 {name=l117 sig_type=std_logic lab=VSS}
-T {tops up the comparator gates to 0.45 pF} 60 1440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 1400 0 0 {name=c_INP m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 400 1370 0 1 {name=l120 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 400 1430 0 1 {name=l121 sig_type=std_logic lab=VSS}
+T {no hold cmim: the fifteen comparator gates already exceed 0.45 pF} 760 1440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 1400 0 0 {name=c_HOLDP m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 800 1370 0 1 {name=l123 sig_type=std_logic lab=HOLDP}
 C {devices/lab_pin.sym} 800 1430 0 1 {name=l124 sig_type=std_logic lab=VSS}
@@ -202,10 +199,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=C_boost_n model=cap_cmim w=18e-6 
 C {devices/lab_pin.sym} 2000 1970 0 1 {name=l195 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 2000 2030 0 1 {name=l196 sig_type=std_logic lab=bottom_n}
 T {0.49 pF, ten times the gate load} 2060 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2300 0 0 {name=C_hold_n model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2270 0 1 {name=l199 sig_type=std_logic lab=HOLDN}
-C {devices/lab_pin.sym} 0 2330 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {tops up the comparator gates to 0.45 pF} 60 2340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 2300 0 0 {name=c_INN m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 400 2270 0 1 {name=l203 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 400 2330 0 1 {name=l204 sig_type=std_logic lab=VSS}
