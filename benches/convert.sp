@@ -23,7 +23,6 @@ Vfactor0 factor0 0 0
 * which halves the CPU time, because every code is decided at least 12.5 mV from a threshold
 .option reltol=1e-3
 .tran 25p {tstop} 0 100p
-.meas tran power_mw avg par('-v(vdd)*i(vdd)*1e3') from={tfirst+30*per} to={tstop}
 
 .control
 save v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) i(vdd)
@@ -31,7 +30,7 @@ save v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xad
 run
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid)
+wrdata convert.dat v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) i(vdd)
 wrdata th.dat v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xadc.xth.track) v(xadc.xth.hold) v(xadc.xth.hold_late) v(xadc.xth.gate_p) v(xadc.xth.top_p) v(xadc.xth.bottom_p) v(xadc.xth.control_p) v(xadc.xth.mid_p) v(xadc.xth.gate_n) v(xadc.xth.top_n) v(xadc.xth.bottom_n) v(xadc.xth.control_n) v(xadc.xth.mid_n)
 .endc
 .end

@@ -84,3 +84,38 @@ Findings of the plan review
      - Low
      - The model budget is 23.8 dB, against an ideal 24.3 dB.
      - SNDR measurement test (to come with the model)
+
+Findings of a second reading
+----------------------------
+
+A second reading of the plan and the specification, with no simulation, raised two more cases.
+Both held for the plan as written and were fixed in the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering test
+   * - S1
+     - In power-down every tap rests at REFN, so all thresholds sit at 0 V. A wake-up bench that
+       converts a full-scale end after the release reads the right code even with the ladder or NBIAS
+       still unsettled, and a later correct code could hide earlier wrong ones.
+     - High
+     - ``wakeup`` converts the inner code centres 3 and 12 after two releases, with the input at the
+       opposite end during power-down. ``wakeup_ns`` runs to the first correct VALID code after which
+       no VALID code is wrong, and every wrong VALID code after a release is counted.
+     - ``wakeup`` at tt, rows ``wakeup`` and ``wakeup_codes`` (here)
+   * - S2
+     - With nominal devices and midcode trims the thermometer code is always clean, so an encoder with
+       a missing third input of its bubble correction meets every other row. With threshold 8 at
+       +24 mV and threshold 9 at +1 mV, an input of +12.5 mV gives T7 = 1, T8 = 0, T9 = 1, and a
+       plain one-hot OR reads 15.
+     - Medium
+     - ``bubble`` crosses the pairs (1, 2), (8, 9) and (14, 15) with the trim pins (lower comparator at
+       code 63, upper at 31) and converts the code centres 1, 8 and 14 inside them. The corrected codes
+       are 0, 7 and 13, and the uncorrected OR would give 2, 15 and 15.
+     - ``bubble`` at tt, row ``bubble`` (here); ``encoder`` bench at every corner

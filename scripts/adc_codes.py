@@ -142,6 +142,16 @@ def wakeup(rows, release, end, period):
     return loaded - release, wrong
 
 
+def time_average(time, signal, start, stop):
+    """Mean of a signal over [start, stop], weighted by the simulator's uneven time steps."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchDataError(f"averaging window {start:.3e} to {stop:.3e} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: adc_codes.py convert|bubble|compressive|wakeup [DATAFILE]")
@@ -156,6 +166,11 @@ def main(argv):
     if mode == "convert":
         print(f"code_errors = {convert_errors(rows, 32)}")
         print(f"samples = {int(np.count_nonzero(rows['valid']))}")
+        # supply power over the last 32 periods, all converting
+        time = data["time"]
+        supply = -column(data, "v(vdd)") * column(data, "i(vdd)")
+        power = time_average(time, supply, time[-1] - 32 * period, time[-1])
+        print(f"power_mw = {power * 1e3:.4f}")
     elif mode == "bubble":
         # thresholds k and k + 1 are crossed around each input, so bubble correction gives code k - 1
         print(f"bubble_errors = {convert_errors(rows, 9, offset=-1)}")
@@ -173,6 +188,9 @@ def main(argv):
         asserts = crossings(data["time"], pd, vdd / 2, rising=True)
         if len(releases) == 0:
             raise BenchDataError("no power-down release")
+        # supply current over the 40 ns before the first release, clock running
+        current = time_average(data["time"], -column(data, "i(vdd)"), releases[0] - 40e-9, releases[0] - 2e-9)
+        print(f"pd_current_ua = {current * 1e6:.4f}")
         worst = 0.0
         wrong_total = 0
         for release in releases:

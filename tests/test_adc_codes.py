@@ -160,21 +160,25 @@ def figures(stdout):
 
 
 def test_wakeup_takes_the_slower_release_in_either_order(tmp_path):
-    levels = [-0.1125] * 80
+    levels = [-0.1125] * 90
     for first_late in (True, False):
-        fire = [(n >= 30 if first_late else n >= 20) if n < 40 else (n >= 60 if first_late else n >= 70)
-                for n in range(80)]
+        first, second = (40, 70) if first_late else (30, 80)
+        fire = [(first <= n < 50) or n >= second for n in range(90)]
         data = synthetic(levels, fire=fire)
         time = data["time"]
-        data["v(pd)"] = np.where((time < 5.3 * PERIOD) | ((time > 40 * PERIOD) & (time < 45.3 * PERIOD)), VDD, 0.0)
+        data["v(pd)"] = np.where((time < 25.3 * PERIOD) | ((time > 50 * PERIOD) & (time < 55.3 * PERIOD)), VDD, 0.0)
+        data["i(vdd)"] = np.full(len(time), -1e-6)
         result = run_cli(tmp_path, "wakeup", data)
         assert result.returncode == 0, result.stderr
-        expected = 31.5 - 5.3 if first_late else 71.5 - 45.3
+        expected = 41.5 - 25.3 if first_late else 81.5 - 55.3
         assert figures(result.stdout)["wakeup_ns"] == pytest.approx(expected * PERIOD * 1e9, abs=0.1)
 
 
 def test_cli_convert_prints_figures(tmp_path):
-    result = run_cli(tmp_path, "convert", synthetic(pattern(36)))
+    data = synthetic(pattern(36))
+    data["v(vdd)"] = np.full(len(data["time"]), 1.2)
+    data["i(vdd)"] = np.full(len(data["time"]), -1e-3)
+    result = run_cli(tmp_path, "convert", data)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["code_errors"] == 0
 
@@ -204,3 +208,36 @@ def test_header_without_names_fails(tmp_path):
     (tmp_path / "convert.dat").write_text("0 1.2\n1e-9 0\n")
     with pytest.raises(adc_codes.BenchDataError):
         adc_codes.read_wrdata(tmp_path / "convert.dat")
+
+
+def test_time_average_weights_uneven_steps():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    signal = np.array([2.0, 2.0, 10.0, 2.0, 2.0])
+    # the 10 sits on a short step, so it adds little
+    assert adc_codes.time_average(time, signal, 0.0, 4.0) == pytest.approx((8.0 + 0.8) / 4.0)
+    assert adc_codes.time_average(time, signal, 2.0, 4.0) == pytest.approx(2.0)
+
+
+def test_time_average_outside_the_record_fails():
+    with pytest.raises(adc_codes.BenchDataError):
+        adc_codes.time_average(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 2.0)
+
+
+def test_power_and_power_down_current(tmp_path):
+    data = synthetic(pattern(36))
+    time = data["time"]
+    data["v(vdd)"] = np.full(len(time), 1.2)
+    data["i(vdd)"] = np.where(time > time[-1] - 40 * PERIOD, -5e-3, -1e-3)
+    result = run_cli(tmp_path, "convert", data)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["power_mw"] == pytest.approx(6.0, rel=1e-3)
+
+    data = synthetic([-0.1125] * 60, fire=[n >= 40 for n in range(60)])
+    time = data["time"]
+    release = 30.3 * PERIOD
+    data["v(pd)"] = np.where(time < release, VDD, 0.0)
+    data["i(vdd)"] = np.where(time < release - 19 * PERIOD, -7e-6, -2e-6)
+    result = run_cli(tmp_path, "wakeup", data)
+    assert result.returncode == 0, result.stderr
+    # 2 ns of 7 uA and 36 ns of 2 uA in the 38 ns window
+    assert figures(result.stdout)["pd_current_ua"] == pytest.approx((2 * 7 + 36 * 2) / 38, rel=1e-3)
