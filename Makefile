@@ -16,8 +16,9 @@ all: netlist sampler
 
 netlist: $(NETLISTS)
 
+# every netlist follows every schematic, because a parent carries its children
 # xschem needs a writable HOME with a .xschem folder, and an undo buffer in memory when runs overlap
-build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1

@@ -33,7 +33,7 @@ C {lab_pin.sym} 710 0 0 0 {name=l18 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 790 0 0 1 {name=l19 sig_type=std_logic lab=SAMPLE}
 T {x4: x16 for the switch drivers} 690 70 0 0 0.2 0.2 {}
 T {strobe after a fixed delay, ended by CONNECT} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 350 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 0 350 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 350 0 0 {name=l20 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 40 350 0 1 {name=l21 sig_type=std_logic lab=hold_late}
 T {x5: sets the strobe delay after SAMPLE} -60 420 0 0 0.2 0.2 {}
