@@ -84,25 +84,25 @@ C {lab_pin.sym} 1380 900 0 0 {name=l68 sig_type=std_logic lab=STROBEB}
 C {lab_pin.sym} 1420 870 0 1 {name=l69 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 1420 900 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {second-stage tail} 1340 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model="sg13_lv_pmos as=1.360p ad=1.360p ps=8.680u pd=8.680u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=M13 l=0.2u w=4u ng=1 m=1 model="sg13_lv_pmos as=1.360p ad=1.360p ps=8.680u pd=8.680u" spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 1 {name=l73 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 1780 900 0 0 {name=l74 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1820 870 0 1 {name=l75 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1820 900 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {regeneration, minimum L for speed} 1740 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model="sg13_lv_pmos as=1.360p ad=1.360p ps=8.680u pd=8.680u" spiceprefix=X}
+T {regeneration} 1740 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=M14 l=0.2u w=4u ng=1 m=1 model="sg13_lv_pmos as=1.360p ad=1.360p ps=8.680u pd=8.680u" spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=l79 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 2180 900 0 0 {name=l80 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2220 870 0 1 {name=l81 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2220 900 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {regeneration} 2140 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 900 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.680p ad=0.680p ps=4.680u pd=4.680u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 900 0 0 {name=M15 l=0.2u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.680p ad=0.680p ps=4.680u pd=4.680u" spiceprefix=X}
 C {lab_pin.sym} 2620 870 0 1 {name=l85 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2580 900 0 0 {name=l86 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2620 930 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 900 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {regeneration} 2540 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.680p ad=0.680p ps=4.680u pd=4.680u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=M16 l=0.2u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.680p ad=0.680p ps=4.680u pd=4.680u" spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l91 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2980 900 0 0 {name=l92 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3020 930 0 1 {name=l93 sig_type=std_logic lab=VSS}
