@@ -52,12 +52,26 @@ Latch unresolved at 1.08 V
    The latch inputs sit near VDD - 0.3 V, so at the slow corners its input pair has little overdrive
    and the first stage has not resolved by 1.9 ns, even for a full-scale input. Open.
 
+Converter
+---------
+
+Outer codes wrong after full-scale steps at tt
+   The first whole-converter run read 26 codes wrong, all pulled toward the previous sample. The
+   track-and-hold needs about 0.44 ns from SAMPLE rising to a conducting switch, so only about 0.8 ns of
+   tracking remained, and the fifteen preamp input pairs already load the hold node with more than the
+   planned 0.45 pF. With the hold cmim removed, 11 codes were still wrong, all decided by comparators
+   1 to 3 and 13 to 15 after an input step of more than 300 mV on their inputs. Their preamp outputs were
+   still recovering at the STROBE edge, with the wrong sign. STROBE now follows the hold edge through a
+   dlygate4sd2 in place of a buf_1, about 0.12 ns later, which leaves the latch about 0.15 ns before
+   STROBE falls at tt. The convert bench then reads every code right at tt.
+
 Clock phases and encoder
 ------------------------
 
 STROBE late
    The kit's buf_8 into 350 fF and a dlygate4sd1 gave 0.57 ns from the falling CLK edge to STROBE. An
-   inverter taper and a buf_1 delay bring it to 0.44 ns at tt, still above the planned 0.3 ns. Open.
+   inverter taper and a buf_1 delay brought it to 0.44 ns at tt. The preamp settling described above
+   later asked for a longer delay, so STROBE now rises 0.55 ns after the falling CLK edge at tt.
 
 CONNECT lead set by two racing paths
    CONNECT and STROBE fell through separate paths, so the lead could vanish at a corner. The STROBE
@@ -77,6 +91,17 @@ Slice bench read Q one period late
 Whole-converter runs too slow
    A converter run with reltol = 1e-4 and a 10 ps step limit took 8 minutes of CPU for 15 clock
    periods. The converter decks use the default reltol and a 100 ps step limit, which halves the time.
+
+Transient run twice
+   With ``.meas`` lines left in a deck whose ``.control`` block runs the transient, ngspice in batch
+   mode ran the whole transient a second time after the control block, and a ``par()`` measure failed
+   because its vector was not saved. Power and power-down current are now taken from the written
+   supply record by the bench's Python measurement.
+
+Track-and-hold stress measured in ngspice
+   Nested ``define`` functions over the whole record took 20 minutes after the transient. The stress is
+   now computed in Python from the written node voltages, with the devices read from the simulated
+   netlist.
 
 ngspice control language
    In ``.control``, a ``>`` is an output redirection (use ``gt``), ``$k.prep`` reads a variable named

@@ -1,0 +1,139 @@
+flash_adc datasheet
+===================
+
+flash_adc is a 4-bit flash ADC hard macro for a 500 MHz sampling grid in IHP SG13G2, built from
+sg13_lv devices on one supply of 1.08 to 1.32 V. It converts a 400 mVpp differential input at a
+0.75 V common mode. An 11-bit LFSR decides at every grid tick whether the macro samples, which gives
+mean undersampling factors of 4 to 11.5, or the macro converts every tick in uniform mode.
+
+The figures in this document come from the schematic: xschem leaf cells with junction areas and
+estimated wire loads, the array and the top in SPICE, and the sampler synthesised into kit cells. Each
+figure names its bench and corner. No block is drawn yet.
+
+Operation
+---------
+
+The macro samples on the falling CLK edge of each fired period and loads CODE and VALID on the
+falling edge one period later. VALID is high for one period with each new code, so in compressive mode
+the receiver takes CODE only where VALID is high.
+
+The track-and-hold tracks whenever it does not hold. Each comparator compares the held input with its
+own tap pair of the reference ladder, and its preamplifier loads carry a 6-bit trim (sign and 31 steps).
+The encoder corrects single bubbles with three-input one-hot gates: where thresholds k and k + 1 cross,
+an input between them reads code k - 1 or k, never the OR of two one-hot lines.
+
+Sampling clock
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - FACTOR
+     - LFSR threshold
+     - Mean undersampling
+   * - 0, 6, 7
+     - every tick fires
+     - 1
+   * - 1
+     - 513
+     - 3.998
+   * - 2
+     - 456
+     - 4.499
+   * - 3
+     - 373
+     - 5.503
+   * - 4
+     - 274
+     - 7.498
+   * - 5
+     - 179
+     - 11.500
+
+The LFSR advances by 11 states a tick through a leap-forward network and fires where its state lies
+below the threshold, so over its period of 2047 ticks it fires exactly threshold - 1 times. FACTOR is
+registered and takes effect at the next tick.
+
+Power-down and wake-up
+----------------------
+
+PD is asynchronous. While it is high, a NAND gate stops the internal clock, the ladder switch opens,
+NBIAS is pulled to VSS, CODE and VALID are cleared and the track-and-hold holds with its boost
+capacitors charged. IBIAS may stop in power-down. After PD falls, two flip-flops synchronise the
+release, FIRE stays low for 24 ticks while bias, ladder and hold nodes settle, and the first tick after
+the wait fires in every mode.
+
+Characteristics
+---------------
+
+Figures at tt (1.2 V, 27 C) from ``signoff sim`` on the schematic. The limits are the
+specification's. Rows not met are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - Bench
+   * - Resolution
+     -
+     - 4 bits, LSB 25 mV
+     -
+   * - Conversion, uniform 500 MS/s, full-scale step before every code centre
+     - 0 wrong codes
+     - 0 of 32
+     - convert
+   * - Conversion, uniform 750 MS/s (stretch)
+     - 0 wrong codes
+     - 32 of 32, not met
+     - convert
+   * - Power, uniform 500 MS/s
+     - 8 mW
+     - 7.08 mW
+     - convert
+   * - Power-down supply current, clock running
+     - 5 uA
+     - 0.24 uA
+     - wakeup
+   * - Wake-up, PD release to first correct code, FACTOR 5
+     - 100 ns
+     - 55.2 ns
+     - wakeup
+   * - Comparator offset sigma before trim, comparator 15
+     - 6 mV
+     - 8.58 mV, not met
+     - offset, 20 samples
+   * - Latency
+     -
+     - one clock period, CODE loaded on the falling CLK edge
+     -
+   * - Input capacitance seen by the hold node, each side
+     -
+     - fifteen preamp gates, W = 10 um, L = 0.5 um, 2 fingers
+     -
+
+Trim
+----
+
+TRIMk_5 is the sign (1 raises the threshold of comparator k) and TRIMk_4..TRIMk_0 the magnitude.
+100000 is zero trim. The step and reach below are taken from the trim bench, which finds every
+comparator's offset and trim code in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt, 4 samples
+   * - Largest step over every code
+     - 2 mV
+     - 1.73 mV
+   * - Least reach either side of zero
+     - 24 mV
+     - 24.9 mV
+   * - Largest residual after trim
+     - 1.5 mV
+     - 1.59 mV, not met
+
+At ss_cold the reach falls to 21.5 mV with nominal devices, below the specification's 24 mV.

@@ -23,11 +23,43 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 
 ## Results
 
-RESULTS_TABLE
+The table holds the specification's rows and the project's own rows with the figures measured at the
+typical corner on the current schematic. Each figure names its bench; every one comes from
+`signoff sim signoff/adc.toml BENCH --corner tt` (with the row's mismatch samples where it has them),
+run on the schematic of this revision. The other corners are judged by `signoff run` in CI, whose
+verdict and report are in `build/signoff/adc/`.
+
+| Row | Limit | Figure at tt | Bench |
+|---|---|---|---|
+| function_tt, every code correct, uniform 500 MS/s | 0 wrong codes | 0 of 32 | convert |
+| function_750, stretch, uniform 750 MS/s | 0 wrong codes | 32 of 32 (not met) | convert, fclk_mhz = 750 |
+| power, uniform 500 MS/s | at most 8 mW | 7.08 mW | convert |
+| offset_sigma, comparator 15 before trim | at most 6 mV | 8.58 mV, 20 samples (not met) | offset |
+| trim_residual, worst of 15 after trim | at most 1.5 mV | 1.16 to 1.59 mV over 4 samples (not met) | trim |
+| trim_step, worst of 15 | at most 2 mV | 1.73 mV, 4 samples | trim |
+| trim_range, least reach of 15 | at least 24 mV | 24.9 mV, 4 samples | trim |
+| pd_current, clock running | at most 5 uA | 0.24 uA | wakeup |
+| wakeup, release to first correct code, FACTOR 5 | at most 100 ns | 55.2 ns | wakeup |
+| sndr, model_agreement | 23 dB, 6.25 mV | model not built | |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (RTL in Icarus) |
+| th_stress_convert, th_stress_wakeup | at most 1.5 V | 1.288 V, 1.294 V | convert, wakeup |
+| wakeup_codes, wrong VALID codes after release | 0 | 0 | wakeup |
+| compressive, VALID and CODE against FIRE, FACTOR 1 | 0 | 0 periods, 18 fires | compressive |
+| bubble, crossed thresholds at codes 1, 8, 14 | 0 | 0 | bubble |
+| slice_decisions, comparator 15 at 2 mV | 0 | 0 (latch 0.56 ns) | slice |
+| th_settling, 0.9 ns of tracking | at most 1 mV | 0.79 mV | track_hold |
+| ladder_error, ladder_switch | 2 mV, 2 % | 1.28 mV, 0.54 % | ladder |
+| nbias_settle | at most 40 ns | 24.2 ns | bias |
+
+Runs made by hand on this schematic at the other corners show where the design stands. The latch does
+not resolve by the end of STROBE at ss_cold and ss_hot (slice bench, 5 and 7 wrong decisions), the
+track-and-hold leaves 10.3 mV after a full-scale step at ss_hot (track_hold bench), and the trim reach
+falls to 21.5 mV at ss_cold (trim bench, nominal devices). These rows stand on the pending list.
 
 Every figure above is from the schematic: the leaf cells as xschem netlists with junction areas and
-estimated wire capacitance, and the sampler as synthesised kit cells. No block is drawn yet. The
-specification's rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
+estimated wire capacitance, and the sampler as synthesised kit cells (121 cells, 1236 transistors). No
+block is drawn yet. The specification's rows that are not met, and the parts not built yet, are listed
+in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
@@ -73,4 +105,23 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run at tt on this machine, one ngspice thread a run, beside the plan's budget. The
+whole-converter benches simulate about 3,700 transistors with the sampler, and run at about 11 s of CPU
+for each active clock period.
+
+| Bench | Runs in CI | CPU a run, measured | Plan |
+|---|---|---|---|
+| convert | 5 (4 corners and 750 MS/s) | 13 min | 10 min |
+| wakeup | 4 | 22 min | 6 min |
+| compressive | 1 | 19 min | 5 min |
+| bubble | 1 | 9.4 min | |
+| offset | 81 (20 samples at 4 corners, 1 nominal at ss_cold) | 5 s | 30 s |
+| trim | 20 (4 samples at 4 corners and the nominal runs) | 3.2 min | 3 min |
+| encoder | 4 | 1.8 min | |
+| slice | 4 | 9 s | |
+| track_hold, ladder, bias | 4 each | 3 s or less | |
+| logic | 1 and the planted fault | 1.5 s | 10 min with the flow |
+| model, flow, drawn slice | not built | | 12, 10 and 5 min |
+
+The wake-up and compressive runs are over their budgets because each active period costs about twice the
+plan's estimate, and the wake-up bench holds two releases in one run.
