@@ -23,13 +23,14 @@ Findings of the plan review
      - High
      - A kit NAND2 with PD is the first gate on CLK in ``flash_adc``, and the sampler is simulated as
        synthesised kit cells in every converter bench. Bench drivers run from their own supply.
-     - ``wakeup`` at tt, row ``pd_current`` (here)
+     - ``wakeup`` at tt, row ``pd_current``: 0.24 uA (here)
    * - R2
      - First VALID sample after wake-up froze the hold voltage left from power-down
      - High
      - ``track_hold`` sits in hold with its boost capacitors precharged while PD is high, and tracks
        as soon as PD falls, through the whole wait.
-     - ``wakeup`` with the input at the opposite end during power-down, row ``wakeup`` (here)
+     - ``wakeup`` with the input at the opposite end during power-down, row ``wakeup``: 55.2 ns at tt
+       (here), other corners in CI
    * - R3
      - At FACTOR 5 a wake-up could wait 96 ticks for its first fire
      - High
@@ -41,18 +42,21 @@ Findings of the plan review
      - A pull-down on a boosted node holds about 2 V at ff_cold
      - High
      - The boosted gates are pulled down only through an NMOS cascode with its gate at VDD.
-     - ``th_max_v`` printed by ``convert`` and ``wakeup``, own row ``th_stress`` at 1.5 V (here)
+     - ``th_max_v`` printed by ``convert`` and ``wakeup``, own rows ``th_stress_convert`` and
+       ``th_stress_wakeup`` at 1.5 V: 1.29 V at tt (here), 1.43 V at ff_cold in the ``track_hold``
+       bench (here), converter corners in CI
    * - R5
      - Latch decided on the previous sample when CONNECT rose with STROBE
      - High
      - CONNECT is high through tracking and hold and low only around the falling STROBE edge.
-     - ``convert`` at tt (here) and ff_cold (to come in the corner run), ``slice`` bench
+     - ``convert`` at tt, 0 wrong codes (here), and ff_cold in CI; ``slice`` bench
    * - R6
      - Comparators 1 and 15 lose gain at ff_cold, and their tails lose headroom at ss_cold
      - Medium
      - Degenerated preamp pairs longer than minimum, and the offset and trim benches measure
        comparator 15 and the worst of all fifteen.
-     - ``offset`` at every corner (row ``offset_sigma``), ``trim`` (row ``trim_step``)
+     - ``offset`` (row ``offset_sigma``, 8.58 mV at tt, not met), ``trim`` (row ``trim_step``,
+       1.73 mV at tt), own row ``tail_margin`` at ss_cold (127 mV); other corners in CI
    * - R7
      - A NAND SR latch reads all ones when the double-tail outputs rest low
      - High
@@ -63,22 +67,24 @@ Findings of the plan review
      - High
      - STROBE follows the hold edge by a fixed delay, FIRE is registered at the sampling edge, and
        CODE and VALID load on the falling CAPTURE edge one period later.
-     - ``compressive`` at tt, own row ``compressive`` (here); ``convert`` at ss_hot
+     - ``compressive`` at tt, own row ``compressive``, 0 periods wrong (here); ``convert`` at ss_hot
+       in CI, where the slow latch still fails
    * - R9
      - An REFN-side switch cut the ladder span by 17 percent at ss_cold
      - High
      - One PMOS switch at the REFP end of a ladder above 5 kOhm.
-     - ``ladder`` at ss_cold and ff_cold, own rows ``ladder_error`` and ``ladder_switch``
+     - ``ladder`` at all four corners, own rows ``ladder_error`` (at most 1.32 mV) and
+       ``ladder_switch`` (at most 0.58 %) (here)
    * - R10
      - Trim bench searched fifteen comparators one after another, 37 minutes a run
      - Medium
      - Each comparator has its own input source and all fifteen are searched in parallel.
-     - ``trim`` at tt, timed in the README's CPU table
+     - ``trim`` at tt, 3.2 minutes of CPU a run, in the README's CPU table (here)
    * - R11
      - CI wall time of 50 minutes or more
      - Medium
      - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times in the README
+     - Per-bench CPU times at tt in the README (here); the CI run's wall time is not yet recorded
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low
