@@ -136,4 +136,5 @@ comparator's offset and trim code in parallel.
      - 1.5 mV
      - 1.59 mV, not met
 
-At ss_cold the reach falls to 21.5 mV with nominal devices, below the specification's 24 mV.
+In the CI run the least reach falls to 20.7 mV at ss_cold and 22.8 mV at ff_cold over 4 samples, below
+the specification's 24 mV.

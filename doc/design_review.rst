@@ -29,8 +29,8 @@ Findings of the plan review
      - High
      - ``track_hold`` sits in hold with its boost capacitors precharged while PD is high, and tracks
        as soon as PD falls, through the whole wait.
-     - ``wakeup`` with the input at the opposite end during power-down, row ``wakeup``: 55.2 ns at tt
-       (here), other corners in CI
+     - ``wakeup`` with the input at the opposite end during power-down, row ``wakeup``: 55.2 ns at tt,
+       66.4 ns at the slow corners (here, CI run)
    * - R3
      - At FACTOR 5 a wake-up could wait 96 ticks for its first fire
      - High
@@ -43,20 +43,19 @@ Findings of the plan review
      - High
      - The boosted gates are pulled down only through an NMOS cascode with its gate at VDD.
      - ``th_max_v`` printed by ``convert`` and ``wakeup``, own rows ``th_stress_convert`` and
-       ``th_stress_wakeup`` at 1.5 V: 1.29 V at tt (here), 1.43 V at ff_cold in the ``track_hold``
-       bench (here), converter corners in CI
+       ``th_stress_wakeup`` at 1.5 V: 1.29 V at tt and 1.41 V at ff_cold (here, CI run)
    * - R5
      - Latch decided on the previous sample when CONNECT rose with STROBE
      - High
      - CONNECT is high through tracking and hold and low only around the falling STROBE edge.
-     - ``convert`` at tt, 0 wrong codes (here), and ff_cold in CI; ``slice`` bench
+     - ``convert``: 0 wrong codes at tt and ff_cold (here, CI run); ``slice`` bench
    * - R6
      - Comparators 1 and 15 lose gain at ff_cold, and their tails lose headroom at ss_cold
      - Medium
      - Degenerated preamp pairs longer than minimum, and the offset and trim benches measure
        comparator 15 and the worst of all fifteen.
-     - ``offset`` (row ``offset_sigma``, 8.58 mV at tt, not met), ``trim`` (row ``trim_step``,
-       1.73 mV at tt), own row ``tail_margin`` at ss_cold (127 mV); other corners in CI
+     - ``offset`` (row ``offset_sigma``, 8.58 mV at tt and 9.7 mV at ff_cold, open), ``trim`` (row
+       ``trim_step``, at most 1.96 mV), own row ``tail_margin`` at ss_cold (127 mV) (here, CI run)
    * - R7
      - A NAND SR latch reads all ones when the double-tail outputs rest low
      - High
@@ -68,7 +67,7 @@ Findings of the plan review
      - STROBE follows the hold edge by a fixed delay, FIRE is registered at the sampling edge, and
        CODE and VALID load on the falling CAPTURE edge one period later.
      - ``compressive`` at tt, own row ``compressive``, 0 periods wrong (here); ``convert`` at ss_hot
-       in CI, where the slow latch still fails
+       reads 31 codes wrong because the latch is too slow there (here, CI run, open)
    * - R9
      - An REFN-side switch cut the ladder span by 17 percent at ss_cold
      - High
@@ -84,7 +83,8 @@ Findings of the plan review
      - CI wall time of 50 minutes or more
      - Medium
      - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times at tt in the README (here); the CI run's wall time is not yet recorded
+     - Per-bench CPU times at tt in the README (here); the whole CI run took 40.5 minutes on eight
+       cores (here)
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low

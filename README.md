@@ -23,38 +23,43 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 
 ## Results
 
-The table holds the specification's rows and the project's own rows with the figures measured at the
-typical corner on the current schematic. Each figure names its bench; every one comes from
-`signoff sim signoff/adc.toml BENCH --corner tt` (with the row's mismatch samples where it has them),
-run on the schematic of this revision. The other corners are judged by `signoff run` in CI, whose
-verdict and report are in `build/signoff/adc/`.
+The figures below come from one run of `.ci/run` (`make test`, so `signoff run signoff/adc.toml`
+whole) on a clean clone of revision f6dcb61, on the schematic. Each row names its bench, and a row with
+samples gives the worst sample. The verdict of that run was SIGNOFF OPEN: every failing row is on the
+pending list.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| function_tt, every code correct, uniform 500 MS/s | 0 wrong codes | 0 of 32 | convert |
-| function_750, stretch, uniform 750 MS/s | 0 wrong codes | 32 of 32 (not met) | convert, fclk_mhz = 750 |
-| power, uniform 500 MS/s | at most 8 mW | 7.08 mW | convert |
-| offset_sigma, comparator 15 before trim | at most 6 mV | 8.58 mV, 20 samples (not met) | offset |
-| trim_residual, worst of 15 after trim | at most 1.5 mV | 1.16 to 1.59 mV over 4 samples (not met) | trim |
-| trim_step, worst of 15 | at most 2 mV | 1.73 mV, 4 samples | trim |
-| trim_range, least reach of 15 | at least 24 mV | 24.9 mV, 4 samples | trim |
-| pd_current, clock running | at most 5 uA | 0.24 uA | wakeup |
-| wakeup, release to first correct code, FACTOR 5 | at most 100 ns | 55.2 ns | wakeup |
-| sndr, model_agreement | 23 dB, 6.25 mV | model not built | |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (RTL in Icarus) |
-| th_stress_convert, th_stress_wakeup | at most 1.5 V | 1.288 V, 1.294 V | convert, wakeup |
-| wakeup_codes, wrong VALID codes after release | 0 | 0 | wakeup |
-| compressive, VALID and CODE against FIRE, FACTOR 1 | 0 | 0 periods, 18 fires | compressive |
-| bubble, crossed thresholds at codes 1, 8, 14 | 0 | 0 | bubble |
-| slice_decisions, comparator 15 at 2 mV | 0 | 0 (latch 0.56 ns) | slice |
-| th_settling, 0.9 ns of tracking | at most 1 mV | 0.79 mV | track_hold |
-| ladder_error, ladder_switch | 2 mV, 2 % | 1.28 mV, 0.54 % | ladder |
-| nbias_settle | at most 40 ns | 24.2 ns | bias |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| function_tt, function: wrong codes, uniform 500 MS/s | 0 | 0 | 30 | 31 | 0 | convert |
+| function_750 (stretch): wrong codes, 750 MS/s | 0 | 32 | | | | convert |
+| power, uniform 500 MS/s | 8 mW | 7.08 | | | | convert |
+| offset_sigma, comparator 15, 20 samples | 6 mV | 8.58 | no decision | no decision | 9.70 | offset |
+| trim_residual, 4 samples | 1.5 mV | 1.59 | 3.97 | 3.97 | 2.16 | trim |
+| trim_step, 4 samples | 2 mV | 1.73 | 1.93 | 1.96 | 1.71 | trim |
+| trim_range, 4 samples | 24 mV min | 24.9 | 20.7 | 26.4 | 22.8 | trim |
+| pd_current, clock running | 5 uA | 0.24 | | | | wakeup |
+| wakeup, release to first correct code | 100 ns | 55.2 | 66.4 | 66.4 | 55.1 | wakeup |
+| sndr, model_agreement | 23 dB, 6.25 mV | model not built | | | | |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | logic (RTL in Icarus) |
+| th_stress_convert | 1.5 V | 1.288 | 1.218 | 1.192 | 1.409 | convert |
+| th_stress_wakeup | 1.5 V | 1.294 | 1.186 | 1.218 | 1.413 | wakeup |
+| wakeup_codes, wrong VALID codes after release | 0 | 0 | 2 | 2 | 0 | wakeup |
+| compressive, periods against FIRE, FACTOR 1 | 0 | 0 | | | | compressive |
+| bubble, crossed thresholds at codes 1, 8, 14 | 0 | 0 | | | | bubble |
+| encoder_codes | 0 | 0 | 0 | 0 | 0 | encoder |
+| slice_decisions, comparator 15 at 2 mV | 0 | 0 | 5 | 7 | 0 | slice |
+| th_settling, 0.9 ns of tracking | 1 mV | 0.79 | 6.66 | 10.27 | 0.50 | track_hold |
+| ladder_error | 2 mV | 1.28 | 1.32 | 1.31 | 1.25 | ladder |
+| ladder_switch | 2 % | 0.54 | 0.58 | 0.58 | 0.50 | ladder |
+| nbias_settle | 40 ns | 24.2 | 25.3 | 27.6 | 21.5 | bias |
+| tail_margin | 50 mV min | | 127 | | | offset |
 
-Runs made by hand on this schematic at the other corners show where the design stands. The latch does
-not resolve by the end of STROBE at ss_cold and ss_hot (slice bench, 5 and 7 wrong decisions), the
-track-and-hold leaves 10.3 mV after a full-scale step at ss_hot (track_hold bench), and the trim reach
-falls to 21.5 mV at ss_cold (trim bench, nominal devices). These rows stand on the pending list.
+At ss_cold and ss_hot the latch does not resolve before STROBE falls, so the converter's codes, the
+offset search and the trim search fail there. The offset bench then reads the end of its search range
+in every sample, which signoff reports as an error of the row rather than a sigma. The wake-up row is
+met at every corner, but at the slow corners two wrong VALID codes come before the first correct one,
+which the project's wakeup_codes row catches. The whole run took 40.5 minutes on eight cores
+(256 CPU minutes).
 
 Every figure above is from the schematic: the leaf cells as xschem netlists with junction areas and
 estimated wire capacitance, and the sampler as synthesised kit cells (121 cells, 1236 transistors). No
