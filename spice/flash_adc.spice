@@ -69,4 +69,29 @@ Cw_fire FIRE VSS 10f
 Cw_sample SAMPLE VSS 10f
 Cw_capture CAPTURE VSS 15f
 Cw_pd PD VSS 20f
+* local nets of the power-down gate, a few microns each
+Cw_pd_n PD_N VSS 2f
+Cw_clk_n CLK_N VSS 3f
+* macro pins to their blocks: input to the track-and-hold switches, references to the ladder ends, bias to its mirror
+Cw_inp INP VSS 10f
+Cw_inn INN VSS 10f
+Cw_refp REFP VSS 10f
+Cw_refn REFN VSS 10f
+Cw_ibias IBIAS VSS 10f
+* thermometer lines, slice column to the encoder, about 40 um each
+Cw_t1 T1 VSS 5f
+Cw_t2 T2 VSS 5f
+Cw_t3 T3 VSS 5f
+Cw_t4 T4 VSS 5f
+Cw_t5 T5 VSS 5f
+Cw_t6 T6 VSS 5f
+Cw_t7 T7 VSS 5f
+Cw_t8 T8 VSS 5f
+Cw_t9 T9 VSS 5f
+Cw_t10 T10 VSS 5f
+Cw_t11 T11 VSS 5f
+Cw_t12 T12 VSS 5f
+Cw_t13 T13 VSS 5f
+Cw_t14 T14 VSS 5f
+Cw_t15 T15 VSS 5f
 .ends flash_adc
