@@ -66,7 +66,8 @@ the wait fires in every mode.
 Characteristics
 ---------------
 
-Figures at tt (1.2 V, 27 C) from ``signoff sim`` on the schematic. The limits are the
+Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a clean clone of revision
+3b8d74b, on the schematic. The limits are the
 specification's. Rows not met are marked.
 
 .. list-table::
@@ -90,7 +91,7 @@ specification's. Rows not met are marked.
      - convert
    * - Power, uniform 500 MS/s
      - 8 mW
-     - 7.08 mW
+     - 7.11 mW
      - convert
    * - Power-down supply current, clock running
      - 5 uA

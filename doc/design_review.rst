@@ -83,7 +83,7 @@ Findings of the plan review
      - CI wall time of 50 minutes or more
      - Medium
      - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times at tt in the README (here); the whole CI run took 40.5 minutes on eight
+     - Per-bench CPU times at tt in the README (here); the whole CI run took 33.4 minutes on eight
        cores (here)
    * - R12
      - Ideal SNDR overstated as 24.8 dB

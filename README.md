@@ -24,15 +24,15 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`, so `signoff run signoff/adc.toml`
-whole) on a clean clone of revision f6dcb61, on the schematic. Each row names its bench, and a row with
+whole) on a clean clone of revision 3b8d74b, on the schematic. Each row names its bench, and a row with
 samples gives the worst sample. The verdict of that run was SIGNOFF OPEN: every failing row is on the
 pending list.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function: wrong codes, uniform 500 MS/s | 0 | 0 | 30 | 31 | 0 | convert |
+| function_tt, function: wrong codes, uniform 500 MS/s | 0 | 0 | 31 | 31 | 0 | convert |
 | function_750 (stretch): wrong codes, 750 MS/s | 0 | 32 | | | | convert |
-| power, uniform 500 MS/s | 8 mW | 7.08 | | | | convert |
+| power, uniform 500 MS/s | 8 mW | 7.11 | | | | convert |
 | offset_sigma, comparator 15, 20 samples | 6 mV | 8.58 | no decision | no decision | 9.70 | offset |
 | trim_residual, 4 samples | 1.5 mV | 1.59 | 3.97 | 3.97 | 2.16 | trim |
 | trim_step, 4 samples | 2 mV | 1.73 | 1.93 | 1.96 | 1.71 | trim |
@@ -41,8 +41,8 @@ pending list.
 | wakeup, release to first correct code | 100 ns | 55.2 | 66.4 | 66.4 | 55.1 | wakeup |
 | sndr, model_agreement | 23 dB, 6.25 mV | model not built | | | | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | logic (RTL in Icarus) |
-| th_stress_convert | 1.5 V | 1.288 | 1.218 | 1.192 | 1.409 | convert |
-| th_stress_wakeup | 1.5 V | 1.294 | 1.186 | 1.218 | 1.413 | wakeup |
+| th_stress_convert | 1.5 V | 1.290 | 1.211 | 1.192 | 1.409 | convert |
+| th_stress_wakeup | 1.5 V | 1.294 | 1.191 | 1.212 | 1.415 | wakeup |
 | wakeup_codes, wrong VALID codes after release | 0 | 0 | 2 | 2 | 0 | wakeup |
 | compressive, periods against FIRE, FACTOR 1 | 0 | 0 | | | | compressive |
 | bubble, crossed thresholds at codes 1, 8, 14 | 0 | 0 | | | | bubble |
@@ -58,8 +58,8 @@ At ss_cold and ss_hot the latch does not resolve before STROBE falls, so the con
 offset search and the trim search fail there. The offset bench then reads the end of its search range
 in every sample, which signoff reports as an error of the row rather than a sigma. The wake-up row is
 met at every corner, but at the slow corners two wrong VALID codes come before the first correct one,
-which the project's wakeup_codes row catches. The whole run took 40.5 minutes on eight cores
-(256 CPU minutes).
+which the project's wakeup_codes row catches. The whole run took 33.4 minutes on eight cores
+(208 CPU minutes).
 
 Every figure above is from the schematic: the leaf cells as xschem netlists with junction areas and
 estimated wire capacitance, and the sampler as synthesised kit cells (121 cells, 1236 transistors). No
