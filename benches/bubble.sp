@@ -1,9 +1,11 @@
 flash_adc bubble bench, adjacent thresholds crossed by trim at both ends and mid-scale
 .param fclk_mhz=500
+.param cm_mv=0
 .param per={1u/fclk_mhz}
 .param tedge=50p
-.param trelease={10.7*per}
-.param tfirst={11*per}
+.param tclock=0
+.param trelease={1.7*per}
+.param tfirst={2*per}
 .param tstop={tfirst+40*per}
 .include benches/converter_fixture.spice
 

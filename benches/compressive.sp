@@ -1,9 +1,11 @@
 flash_adc compressive bench, FACTOR 1, a new code centre every tick
 .param fclk_mhz=500
+.param cm_mv=0
 .param per={1u/fclk_mhz}
 .param tedge=50p
-.param trelease={10.7*per}
-.param tfirst={11*per}
+.param tclock=0
+.param trelease={1.7*per}
+.param tfirst={2*per}
 .param tstop={tfirst+92*per}
 .include benches/converter_fixture.spice
 

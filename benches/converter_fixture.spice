@@ -8,9 +8,9 @@
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* input through 100 ohm a side
-Binp inp_src 0 V = 0.75 + v(vin)/2
-Binn inn_src 0 V = 0.75 - v(vin)/2
+* input through 100 ohm a side, common mode moved by cm_mv
+Binp inp_src 0 V = 0.75 + {cm_mv}*1m + v(vin)/2
+Binn inn_src 0 V = 0.75 + {cm_mv}*1m - v(vin)/2
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 
@@ -21,7 +21,7 @@ Rrefp refp_src refp 20
 Rrefn refn_src refn 20
 
 * clock through a kit buffer, bias current following PD
-Vclk clk_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {per/2-tedge} {per})
+Vclk clk_src 0 PULSE(0 {vdd} {tclock} {tedge} {tedge} {per/2-tedge} {per})
 xclkdrv clk clk_src vdrv 0 sg13g2_buf_4
 Bbias vdrv ibias I = 50u*(1 - v(pd)/{vdd})
 Rbias vdrv ibias 1meg

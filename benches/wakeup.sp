@@ -1,18 +1,21 @@
 flash_adc wake-up bench, FACTOR 5, input at the opposite end through power-down
 .param fclk_mhz=500
+.param cm_mv=0
+.param wake_code=12
 .param per={1u/fclk_mhz}
 .param tedge=50p
-.param trelease1={50.35*per}
-.param tsleep2={trelease1+45*per}
-.param trelease2={tsleep2+50.6*per}
-.param tstop={trelease2+45*per}
+.param trelease={22.35*per}
+.param tstop={trelease+45*per}
 .include benches/converter_fixture.spice
 
-* code 3 after the first release, code 12 after the second
-Vvin vin 0 PWL(0 187.5m {trelease1} 187.5m {trelease1+tedge} -112.5m
-+ {tsleep2} -112.5m {tsleep2+tedge} -187.5m {trelease2} -187.5m {trelease2+tedge} 112.5m)
-Vpd pd 0 PWL(0 {vdd} {trelease1} {vdd} {trelease1+tedge} 0
-+ {tsleep2} 0 {tsleep2+tedge} {vdd} {trelease2} {vdd} {trelease2+tedge} 0)
+* the clock runs for the last 40 ns of power-down, where the supply current is taken
+.param tclock={trelease-20.35*per}
+
+* an inner code centre after the release, the opposite full-scale end before it
+.param centre={(wake_code-7.5)*25m}
+.param opposite={wake_code < 8 ? 187.5m : -187.5m}
+Vvin vin 0 PWL(0 {opposite} {trelease} {opposite} {trelease+tedge} {centre})
+Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 Vfactor2 factor2 0 {vdd}
 Vfactor1 factor1 0 0
 Vfactor0 factor0 0 {vdd}

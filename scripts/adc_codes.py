@@ -10,6 +10,10 @@ BITS = 4
 LSB = FULL_SCALE / 2**BITS
 
 CODE_COLUMNS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+# CAPTURE loads a sample 1.5 periods after its sampling instant, and the outputs are read
+# in the middle of the period that follows
+LATENCY = 1.5
+READ_AFTER = LATENCY + 0.5
 FIRE_COLUMN = "v(xadc.fire)"
 
 
@@ -71,10 +75,10 @@ def code_at(data, instants, vdd):
 
 
 def samples(data, vdd):
-    """One row per clock period: sampling instant, input, FIRE, VALID and CODE read one period later.
+    """One row per clock period: sampling instant, input, FIRE, VALID and CODE of that sample.
 
-    The sample is taken at the falling CLK edge, CAPTURE loads it at the next falling edge, and
-    the outputs are read three quarters of a period after that load.
+    The sample is taken at the falling CLK edge and CAPTURE loads it at the second rising edge
+    after, so the outputs are read two periods after the sampling instant.
     """
     time = data["time"]
     clock = column(data, "v(clk)")
@@ -83,7 +87,7 @@ def samples(data, vdd):
         raise BenchDataError("fewer than three falling clock edges")
     period = np.median(np.diff(falls))
     taken = falls[:-2]
-    read = falls[1:-1] + 0.75 * period
+    read = taken + READ_AFTER * period
     differential = np.interp(taken, time, column(data, "v(vin)"))
     rows = {
         "taken": taken,
@@ -138,7 +142,7 @@ def wakeup(rows, release, end, period):
         return np.inf, wrong
     last_wrong = np.nonzero(~correct)[0]
     start = last_wrong[-1] + 1 if len(last_wrong) else 0
-    loaded = rows["taken"][keep][start] + period
+    loaded = rows["taken"][keep][start] + LATENCY * period
     return loaded - release, wrong
 
 

@@ -12,8 +12,8 @@ VDD = 1.2
 PERIOD = 2e-9
 
 
-def synthetic(levels, fire=None, latency=1, bit_order=(3, 2, 1, 0), release=None, wrong=()):
-    """A converter that samples at each falling CLK edge and loads CODE one period later."""
+def synthetic(levels, fire=None, latency=1.5, bit_order=(3, 2, 1, 0), release=None, wrong=()):
+    """A converter that samples at each falling CLK edge and loads CODE at a rising edge 1.5 periods later."""
     ticks = len(levels)
     fire = np.ones(ticks, dtype=bool) if fire is None else np.asarray(fire, dtype=bool)
     time = np.arange(0, (ticks + 3) * PERIOD, PERIOD / 40)
@@ -22,8 +22,8 @@ def synthetic(levels, fire=None, latency=1, bit_order=(3, 2, 1, 0), release=None
     tick = np.minimum(raw_tick, ticks - 1)
     clock = np.where(phase < 0.5, VDD, 0.0)
     vin = np.asarray(levels)[tick]
-    # outputs change at the falling edge `latency` periods after the sample
-    loaded = ((time - PERIOD / 2) // PERIOD).astype(int) - latency
+    # outputs change at the clock edge `latency` periods after the sample
+    loaded = np.floor(time / PERIOD - 0.5 - latency).astype(int)
     code_out = np.zeros(len(time), dtype=int)
     valid_out = np.zeros(len(time), dtype=bool)
     for index, sample in enumerate(loaded):
@@ -86,7 +86,7 @@ def test_one_wrong_code_counts_once():
 
 
 def test_extra_latency_is_caught():
-    rows = adc_codes.samples(synthetic(pattern(36), latency=2), VDD)
+    rows = adc_codes.samples(synthetic(pattern(36), latency=2.5), VDD)
     assert adc_codes.convert_errors(rows, 32) > 16
 
 
@@ -133,7 +133,7 @@ def test_wakeup_time_and_wrong_codes():
     rows = adc_codes.samples(synthetic(levels, fire=fire, release=release), VDD)
     time_to_code, wrong = adc_codes.wakeup(rows, release, 40 * PERIOD, PERIOD)
     assert wrong == 0
-    assert time_to_code == pytest.approx(20.5 * PERIOD + PERIOD - release, abs=PERIOD / 20)
+    assert time_to_code == pytest.approx(20.5 * PERIOD + 1.5 * PERIOD - release, abs=PERIOD / 20)
 
     rows = adc_codes.samples(synthetic(levels, fire=fire, release=release, wrong=(20, 21)), VDD)
     late, wrong = adc_codes.wakeup(rows, release, 40 * PERIOD, PERIOD)
@@ -170,7 +170,7 @@ def test_wakeup_takes_the_slower_release_in_either_order(tmp_path):
         data["i(vdd)"] = np.full(len(time), -1e-6)
         result = run_cli(tmp_path, "wakeup", data)
         assert result.returncode == 0, result.stderr
-        expected = 41.5 - 25.3 if first_late else 81.5 - 55.3
+        expected = 42.0 - 25.3 if first_late else 82.0 - 55.3
         assert figures(result.stdout)["wakeup_ns"] == pytest.approx(expected * PERIOD * 1e9, abs=0.1)
 
 
