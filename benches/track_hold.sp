@@ -1,99 +1,149 @@
-track_hold: full-scale step settling in 0.9 ns of tracking and device stress
+track_hold: full-scale steps through 0.9 ns of tracking into fifteen active preamps
 
 .param supply={vdd}
 
+* supplies, the drivers on their own
 vsupply VDD 0 {supply}
 vground VSS 0 0
+vdriver VDRV 0 {supply}
 
-* bench drivers with their own supply and 50 ps edges
-vpd pd_source 0 pwl(0 {supply} 3n {supply} 3.05n 0)
+* power-down released a period before the first tick
+vpd pd_source 0 pwl(0 {supply} 0.5n {supply} 0.55n 0)
 rpd pd_source PD 100
-vsample sample_source 0 pulse(0 {supply} 3.975n 50p 50p 0.95n 2.0n)
-rsample sample_source SAMPLE 100
 
-* each input value stays for two periods and steps 0.1 ns after SAMPLE rises, leaving 0.9 ns of tracking
-vinp inp_source 0 pwl(0.000n 0.65000 8.075n 0.65000 8.125n 0.85000 12.075n 0.85000 12.125n 0.75625 16.075n 0.75625 16.125n 0.65000 20.075n 0.65000 20.125n 0.83125 24.075n 0.83125 24.125n 0.85000 28.075n 0.85000 28.125n 0.65000 32.075n 0.65000 32.125n 0.69375 36.075n 0.69375 36.125n 0.85000 40.075n 0.85000 40.125n 0.73125 45.000n 0.73125)
+* SAMPLE from the kit inverters of clock_phases, high from 0.1 ns after each rising CLK edge to the falling one
+vsample sample_source 0 pulse(0 {supply} 2.005n 50p 50p 0.845n 2n)
+xsample_buffer sample_b sample_source VDRV VSS sg13g2_inv_4
+xsample_driver SAMPLE sample_b VDRV VSS sg13g2_inv_16
+csample SAMPLE VSS 40f
+
+* +FS, a step to -FS at 4 ns and back to +FS at 8 ns, each on a rising CLK edge
+vinp inp_source 0 pwl(0 0.85 4n 0.85 4.05n 0.65 8n 0.65 8.05n 0.85)
+vinn inn_source 0 pwl(0 0.65 4n 0.65 4.05n 0.85 8n 0.85 8.05n 0.65)
 rinp inp_source INP 100
-vinn inn_source 0 pwl(0.000n 0.85000 8.075n 0.85000 8.125n 0.65000 12.075n 0.65000 12.125n 0.74375 16.075n 0.74375 16.125n 0.85000 20.075n 0.85000 20.125n 0.66875 24.075n 0.66875 24.125n 0.65000 28.075n 0.65000 28.125n 0.85000 32.075n 0.85000 32.125n 0.80625 36.075n 0.80625 36.125n 0.65000 40.075n 0.65000 40.125n 0.76875 45.000n 0.76875)
 rinn inn_source INN 100
 
 xth VDD VSS INP INN HOLDP HOLDN SAMPLE PD track_hold
 
-* fifteen comparator input gates per side, as the preamp input pairs
-vdrain load_drain 0 0.9
-vsource load_source 0 0.3
-xloadp load_drain HOLDP load_source VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=15 as=3.4p ad=1.7p ps=21.36u pd=0.68u
-xloadn load_drain HOLDN load_source VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=15 as=3.4p ad=1.7p ps=21.36u pd=0.68u
+* ladder taps, 12.5 mV apart about the input common mode
+vtap1 tap1_source 0 0.6625
+vtap2 tap2_source 0 0.675
+vtap3 tap3_source 0 0.6875
+vtap4 tap4_source 0 0.7
+vtap5 tap5_source 0 0.7125
+vtap6 tap6_source 0 0.725
+vtap7 tap7_source 0 0.7375
+vtap8 tap8_source 0 0.75
+vtap9 tap9_source 0 0.7625
+vtap10 tap10_source 0 0.775
+vtap11 tap11_source 0 0.7875
+vtap12 tap12_source 0 0.8
+vtap13 tap13_source 0 0.8125
+vtap14 tap14_source 0 0.825
+vtap15 tap15_source 0 0.8375
+rtap1 tap1_source TAP1 1.5k
+rtap2 tap2_source TAP2 1.5k
+rtap3 tap3_source TAP3 1.5k
+rtap4 tap4_source TAP4 1.5k
+rtap5 tap5_source TAP5 1.5k
+rtap6 tap6_source TAP6 1.5k
+rtap7 tap7_source TAP7 1.5k
+rtap8 tap8_source TAP8 1.5k
+rtap9 tap9_source TAP9 1.5k
+rtap10 tap10_source TAP10 1.5k
+rtap11 tap11_source TAP11 1.5k
+rtap12 tap12_source TAP12 1.5k
+rtap13 tap13_source TAP13 1.5k
+rtap14 tap14_source TAP14 1.5k
+rtap15 tap15_source TAP15 1.5k
+
+* preamp bias from its own diode, always on
+ibias VDRV IBIAS 50u
+xbias VDD VSS IBIAS VSS NBIAS bias
+
+* the fifteen preamps, active throughout, trim at 100000
+xpre1 VDD VSS HOLDP HOLDN TAP1 TAP15 NBIAS VDD VSS VSS VSS VSS VSS OUTP1 OUTN1 preamp
+xpre2 VDD VSS HOLDP HOLDN TAP2 TAP14 NBIAS VDD VSS VSS VSS VSS VSS OUTP2 OUTN2 preamp
+xpre3 VDD VSS HOLDP HOLDN TAP3 TAP13 NBIAS VDD VSS VSS VSS VSS VSS OUTP3 OUTN3 preamp
+xpre4 VDD VSS HOLDP HOLDN TAP4 TAP12 NBIAS VDD VSS VSS VSS VSS VSS OUTP4 OUTN4 preamp
+xpre5 VDD VSS HOLDP HOLDN TAP5 TAP11 NBIAS VDD VSS VSS VSS VSS VSS OUTP5 OUTN5 preamp
+xpre6 VDD VSS HOLDP HOLDN TAP6 TAP10 NBIAS VDD VSS VSS VSS VSS VSS OUTP6 OUTN6 preamp
+xpre7 VDD VSS HOLDP HOLDN TAP7 TAP9 NBIAS VDD VSS VSS VSS VSS VSS OUTP7 OUTN7 preamp
+xpre8 VDD VSS HOLDP HOLDN TAP8 TAP8 NBIAS VDD VSS VSS VSS VSS VSS OUTP8 OUTN8 preamp
+xpre9 VDD VSS HOLDP HOLDN TAP9 TAP7 NBIAS VDD VSS VSS VSS VSS VSS OUTP9 OUTN9 preamp
+xpre10 VDD VSS HOLDP HOLDN TAP10 TAP6 NBIAS VDD VSS VSS VSS VSS VSS OUTP10 OUTN10 preamp
+xpre11 VDD VSS HOLDP HOLDN TAP11 TAP5 NBIAS VDD VSS VSS VSS VSS VSS OUTP11 OUTN11 preamp
+xpre12 VDD VSS HOLDP HOLDN TAP12 TAP4 NBIAS VDD VSS VSS VSS VSS VSS OUTP12 OUTN12 preamp
+xpre13 VDD VSS HOLDP HOLDN TAP13 TAP3 NBIAS VDD VSS VSS VSS VSS VSS OUTP13 OUTN13 preamp
+xpre14 VDD VSS HOLDP HOLDN TAP14 TAP2 NBIAS VDD VSS VSS VSS VSS VSS OUTP14 OUTN14 preamp
+xpre15 VDD VSS HOLDP HOLDN TAP15 TAP1 NBIAS VDD VSS VSS VSS VSS VSS OUTP15 OUTN15 preamp
 
 .control
-save v(INP) v(INN) v(HOLDP) v(HOLDN) v(VDD) v(VSS) v(xth.hold) v(xth.track) v(xth.hold_late) v(xth.gate_p) v(xth.top_p) v(xth.bottom_p) v(xth.control_p) v(xth.mid_p) v(xth.gate_n) v(xth.top_n) v(xth.bottom_n) v(xth.control_n) v(xth.mid_n)
-tran 5p 44.0n 0 10p
+save v(sample) v(inp) v(inn) v(holdp) v(holdn) v(pd) v(vdd) v(xth.gate_p) v(xth.gate_n)
++ v(xth.top_p) v(xth.bottom_p) v(xth.control_p) v(xth.series_p) v(xth.mid_p)
++ v(xth.top_n) v(xth.bottom_n) v(xth.control_n) v(xth.series_n) v(xth.mid_n)
++ v(xth.sample_n) v(xth.power_up) v(xth.release_p) v(xth.release_n) v(xth.stack_p) v(xth.stack_n)
+tran 2p 12.1n 0 10p
 
-* th_max_v is the largest voltage between two terminals of any track-and-hold MOS over the whole run.
-* Gate to bulk counts only while the channel is off, that is while both Vgs and Vgd are below 0.3 V
-* (NMOS) or above -0.3 V (PMOS), because a conducting channel shields the oxide from the bulk.
-* The boost capacitors are included. The logic cells see only VDD and VSS.
-define larger(lv, rv) (lv + rv + abs(lv - rv)) / 2
-define nstress(dv, gv, sv, bv) vecmax(larger(larger(larger(abs(dv - sv), abs(gv - sv)), larger(abs(gv - dv), abs(sv - bv))), larger(abs(dv - bv), abs(gv - bv) * ((gv - sv) lt 0.3) * ((gv - dv) lt 0.3))))
-define pstress(dv, gv, sv, bv) vecmax(larger(larger(larger(abs(dv - sv), abs(gv - sv)), larger(abs(gv - dv), abs(sv - bv))), larger(abs(dv - bv), abs(gv - bv) * ((sv - gv) lt 0.3) * ((dv - gv) lt 0.3))))
-let th_max_v = 0
-let th_max_v = larger(th_max_v, nstress(v(HOLDP), v(xth.gate_p), v(INP), v(VSS)))
-let th_max_v = larger(th_max_v, nstress(v(xth.bottom_p), v(xth.gate_p), v(INP), v(VSS)))
-let th_max_v = larger(th_max_v, nstress(v(xth.bottom_p), v(xth.hold_late), v(VSS), v(VSS)))
-let th_max_v = larger(th_max_v, pstress(v(xth.top_p), v(xth.gate_p), v(VDD), v(xth.top_p)))
-let th_max_v = larger(th_max_v, pstress(v(xth.gate_p), v(xth.control_p), v(xth.top_p), v(xth.top_p)))
-let th_max_v = larger(th_max_v, nstress(v(xth.control_p), v(xth.track), v(xth.bottom_p), v(VSS)))
-let th_max_v = larger(th_max_v, pstress(v(xth.control_p), v(xth.track), v(VDD), v(VDD)))
-let th_max_v = larger(th_max_v, nstress(v(xth.gate_p), v(VDD), v(xth.mid_p), v(xth.mid_p)))
-let th_max_v = larger(th_max_v, nstress(v(xth.mid_p), v(xth.hold), v(VSS), v(VSS)))
-let th_max_v = larger(th_max_v, vecmax(abs(v(xth.top_p) - v(xth.bottom_p))))
-let th_max_v = larger(th_max_v, nstress(v(HOLDN), v(xth.gate_n), v(INN), v(VSS)))
-let th_max_v = larger(th_max_v, nstress(v(xth.bottom_n), v(xth.gate_n), v(INN), v(VSS)))
-let th_max_v = larger(th_max_v, nstress(v(xth.bottom_n), v(xth.hold_late), v(VSS), v(VSS)))
-let th_max_v = larger(th_max_v, pstress(v(xth.top_n), v(xth.gate_n), v(VDD), v(xth.top_n)))
-let th_max_v = larger(th_max_v, pstress(v(xth.gate_n), v(xth.control_n), v(xth.top_n), v(xth.top_n)))
-let th_max_v = larger(th_max_v, nstress(v(xth.control_n), v(xth.track), v(xth.bottom_n), v(VSS)))
-let th_max_v = larger(th_max_v, pstress(v(xth.control_n), v(xth.track), v(VDD), v(VDD)))
-let th_max_v = larger(th_max_v, nstress(v(xth.gate_n), v(VDD), v(xth.mid_n), v(xth.mid_n)))
-let th_max_v = larger(th_max_v, nstress(v(xth.mid_n), v(xth.hold), v(VSS), v(VSS)))
-let th_max_v = larger(th_max_v, vecmax(abs(v(xth.top_n) - v(xth.bottom_n))))
-print th_max_v
+* device stress, read by th_stress.py from this record
+set wr_singlescale
+set wr_vecnames
+wrdata th.dat v(vdd) v(inp) v(inn) v(holdp) v(holdn) v(sample) v(pd) v(xth.gate_p) v(xth.gate_n)
++ v(xth.top_p) v(xth.bottom_p) v(xth.control_p) v(xth.series_p) v(xth.mid_p)
++ v(xth.top_n) v(xth.bottom_n) v(xth.control_n) v(xth.series_n) v(xth.mid_n)
++ v(xth.sample_n) v(xth.power_up) v(xth.release_p) v(xth.release_n) v(xth.stack_p) v(xth.stack_n)
 
-* held differential 0.3 ns into each hold phase, on a 5 ps grid
-linearize v(HOLDP) v(HOLDN)
-let held = v(HOLDP) - v(HOLDN)
-let settle_err_mv = 0
-let pedestal_mv = 0
-let err = abs(held[1060] - held[1460]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[1460] - (-0.2)) * 1e3)
-let err = abs(held[1860] - held[2260]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[2260] - (0.2)) * 1e3)
-let err = abs(held[2660] - held[3060]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[3060] - (0.0125)) * 1e3)
-let err = abs(held[3460] - held[3860]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[3860] - (-0.2)) * 1e3)
-let err = abs(held[4260] - held[4660]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[4660] - (0.1625)) * 1e3)
-let err = abs(held[5060] - held[5460]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[5460] - (0.2)) * 1e3)
-let err = abs(held[5860] - held[6260]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[6260] - (-0.2)) * 1e3)
-let err = abs(held[6660] - held[7060]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[7060] - (-0.1125)) * 1e3)
-let err = abs(held[7460] - held[7860]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[7860] - (0.2)) * 1e3)
-let err = abs(held[8260] - held[8660]) * 1e3
-let settle_err_mv = larger(settle_err_mv, err)
-let pedestal_mv = larger(pedestal_mv, abs(held[8660] - (-0.0375)) * 1e3)
-print settle_err_mv pedestal_mv
+define larger(first, second) (first + second + abs(first - second)) / 2
+define smaller(first, second) (first + second - abs(first - second)) / 2
+let half_supply = mean(v(vdd)) / 2
+
+* held differential where CONNECT falls, 1.05 ns into each hold phase
+let held = v(holdp) - v(holdn)
+meas tran minus_step find held at=6.05n
+meas tran minus_steady find held at=8.05n
+meas tran plus_step find held at=10.05n
+meas tran plus_final find held at=12.05n
+let settle_err_mv = 1e3 * larger(abs(minus_step - minus_steady), abs(plus_step - plus_final))
+let gain_error_pct = 100 * abs((plus_final - minus_steady) / 0.4 - 1)
+print settle_err_mv gain_error_pct
+
+* drift from the switch opening, its gate down to its input, to where CONNECT falls
+let vgs_p = v(xth.gate_p) - v(inp)
+let vgs_n = v(xth.gate_n) - v(inn)
+let drift_mv = 0
+let turn_off_ps = 0
+foreach hold_start 5e-9 7e-9 9e-9 11e-9
+  let window_start = $hold_start - 0.1e-9
+  let stop = $hold_start + 1.05e-9
+  meas tran sample_fall when v(sample)=$&half_supply fall=1 from=$&window_start to=$&stop
+  meas tran open_p when vgs_p=0 fall=1 from=$&window_start to=$&stop
+  meas tran open_n when vgs_n=0 fall=1 from=$&window_start to=$&stop
+  let start = larger(open_p, open_n)
+  let turn_off_ps = larger(turn_off_ps, 1e12 * (start - sample_fall))
+  meas tran drift_start find held at=$&start
+  meas tran drift_high max held from=$&start to=$&stop
+  meas tran drift_low min held from=$&start to=$&stop
+  let drift_mv = larger(drift_mv, 1e3 * larger(drift_high - drift_start, drift_start - drift_low))
+end
+print drift_mv turn_off_ps
+
+* turn-on: SAMPLE at half supply to the switch gate-source voltage within 10 % of its final tracking value
+let turn_on_ps = 0
+let track_window_ps = 1e6
+foreach tick 4e-9 6e-9 8e-9 10e-9
+  let window_start = $tick - 0.2e-9
+  let final = $tick + 0.9e-9
+  meas tran sample_rise when v(sample)=$&half_supply rise=1 from=$&window_start to=$&final
+  let window_end = $tick + 1.2e-9
+  meas tran sample_fall when v(sample)=$&half_supply fall=1 from=$&window_start to=$&window_end
+  let track_window_ps = smaller(track_window_ps, 1e12 * (sample_fall - sample_rise))
+  foreach side p n
+    meas tran boost_final find vgs_$side at=$&final
+    let boost_level = 0.9 * boost_final
+    meas tran switch_on when vgs_$side=$&boost_level rise=1 from=$&window_start to=$&final
+    let turn_on_ps = larger(turn_on_ps, 1e12 * (switch_on - sample_rise))
+  end
+end
+print turn_on_ps track_window_ps
 .endc
 .end

@@ -4,219 +4,386 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=INP}
-C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=INN}
-C {devices/opin.sym} -400 160 0 0 {name=p4 lab=HOLDP}
-C {devices/opin.sym} -400 200 0 0 {name=p5 lab=HOLDN}
-C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=SAMPLE}
-C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=PD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 200 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} -40 200 0 0 {name=l9 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 40 200 0 1 {name=l10 sig_type=std_logic lab=power_up}
-T {static, off the sampling path} -40 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 400 200 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 340 180 0 0 {name=l13 sig_type=std_logic lab=SAMPLE}
-C {devices/lab_pin.sym} 340 220 0 0 {name=l14 sig_type=std_logic lab=power_up}
-C {devices/lab_pin.sym} 460 200 0 1 {name=l15 sig_type=std_logic lab=request_n}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 200 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 760 200 0 0 {name=l17 sig_type=std_logic lab=request_n}
-C {devices/lab_pin.sym} 840 200 0 1 {name=l18 sig_type=std_logic lab=request}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1200 200 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1140 180 0 0 {name=l20 sig_type=std_logic lab=request_n}
-C {devices/lab_pin.sym} 1140 220 0 0 {name=l21 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1260 200 0 1 {name=l22 sig_type=std_logic lab=track}
-T {track only after hold ends} 1160 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1600 200 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1540 180 0 0 {name=l25 sig_type=std_logic lab=request}
-C {devices/lab_pin.sym} 1540 220 0 0 {name=l26 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 1660 200 0 1 {name=l27 sig_type=std_logic lab=hold}
-T {hold only after track ends} 1560 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 200 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 1960 200 0 0 {name=l30 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 2040 200 0 1 {name=l31 sig_type=std_logic lab=track_n}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 500 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} -40 500 0 0 {name=l33 sig_type=std_logic lab=track_n}
-C {devices/lab_pin.sym} 40 500 0 1 {name=l34 sig_type=std_logic lab=hold_late}
-T {bottom plates after the gates, both edges} -40 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 500 0 0 {name=c_power_up m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 470 0 1 {name=l37 sig_type=std_logic lab=power_up}
-C {devices/lab_pin.sym} 400 530 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 500 0 0 {name=c_request_n m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l40 sig_type=std_logic lab=request_n}
-C {devices/lab_pin.sym} 800 530 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 500 0 0 {name=c_request m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l43 sig_type=std_logic lab=request}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 500 0 0 {name=c_hold m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 470 0 1 {name=l46 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1600 530 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 500 0 0 {name=c_track m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 470 0 1 {name=l49 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 2000 530 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 800 0 0 {name=c_track_n m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l52 sig_type=std_logic lab=track_n}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 800 0 0 {name=c_hold_late m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 770 0 1 {name=l55 sig_type=std_logic lab=hold_late}
-C {devices/lab_pin.sym} 400 830 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M_switch_p l=0.13u w=10u ng=4 m=1 model="sg13_lv_nmos as=2.55p ad=1.7p ps=17u pd=11.4u" spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l58 sig_type=std_logic lab=HOLDP}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l59 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l60 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {settles a full-scale step to 1 mV at tt} 860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M_bottom_in_p l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l64 sig_type=std_logic lab=bottom_p}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l65 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l66 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {lifts the bottom plate to the input} 1260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M_bottom_pre_p l=0.13u w=4u ng=2 m=1 model="sg13_lv_nmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l70 sig_type=std_logic lab=bottom_p}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l71 sig_type=std_logic lab=hold_late}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {precharge, 0.5 pF in a hold phase} 1660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=M_top_pre_p l=0.13u w=4u ng=2 m=1 model="sg13_lv_pmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l76 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l77 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l79 sig_type=std_logic lab=top_p}
-T {precharge, well on the boosted plate} 2060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M_top_gate_p l=0.13u w=4u ng=2 m=1 model="sg13_lv_pmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l83 sig_type=std_logic lab=control_p}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l84 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l85 sig_type=std_logic lab=top_p}
-T {charges the switch gate from the boost plate} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=M_control_track_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l88 sig_type=std_logic lab=control_p}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l89 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l90 sig_type=std_logic lab=bottom_p}
-C {devices/lab_pin.sym} 420 1100 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {starts the gate charge} 460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=M_control_hold_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 820 1130 0 1 {name=l94 sig_type=std_logic lab=control_p}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l95 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 820 1070 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 1100 0 1 {name=l97 sig_type=std_logic lab=VDD}
-T {turns the top switch off in hold} 860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=M_cascode_p l=0.13u w=6u ng=2 m=1 model="sg13_lv_nmos as=2.04p ad=1.02p ps=13.4u pd=6.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1070 0 1 {name=l100 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1130 0 1 {name=l102 sig_type=std_logic lab=mid_p}
-C {devices/lab_pin.sym} 1220 1100 0 1 {name=l103 sig_type=std_logic lab=mid_p}
-T {isolated p-well tied to its source keeps Vdb below 1.5 V} 1260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=M_gate_off_p l=0.13u w=6u ng=2 m=1 model="sg13_lv_nmos as=2.04p ad=1.02p ps=13.4u pd=6.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1070 0 1 {name=l106 sig_type=std_logic lab=mid_p}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=l107 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1620 1130 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 1100 0 1 {name=l109 sig_type=std_logic lab=VSS}
-T {must overpower the top switch at the hold edge} 1660 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1100 0 0 {name=C_boost_p model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1070 0 1 {name=l112 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 2000 1130 0 1 {name=l113 sig_type=std_logic lab=bottom_p}
-T {0.49 pF, ten times the gate load} 2060 1140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1400 0 0 {name=c_INP m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1370 0 1 {name=l120 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 400 1430 0 1 {name=l121 sig_type=std_logic lab=VSS}
-T {no hold cmim: the fifteen comparator gates already exceed 0.45 pF} 760 1440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1400 0 0 {name=c_HOLDP m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 1370 0 1 {name=l123 sig_type=std_logic lab=HOLDP}
-C {devices/lab_pin.sym} 800 1430 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 1400 0 0 {name=c_gate_p m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 1370 0 1 {name=l126 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1200 1430 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 1400 0 0 {name=c_top_p m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 1370 0 1 {name=l129 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 1600 1430 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 1400 0 0 {name=c_bottom_p m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 1370 0 1 {name=l132 sig_type=std_logic lab=bottom_p}
-C {devices/lab_pin.sym} 2000 1430 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 1700 0 0 {name=c_control_p m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l135 sig_type=std_logic lab=control_p}
-C {devices/lab_pin.sym} 0 1730 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 1700 0 0 {name=c_mid_p m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1670 0 1 {name=l138 sig_type=std_logic lab=mid_p}
-C {devices/lab_pin.sym} 400 1730 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=M_switch_n l=0.13u w=10u ng=4 m=1 model="sg13_lv_nmos as=2.55p ad=1.7p ps=17u pd=11.4u" spiceprefix=X}
-C {devices/lab_pin.sym} 820 1670 0 1 {name=l141 sig_type=std_logic lab=HOLDN}
-C {devices/lab_pin.sym} 780 1700 0 0 {name=l142 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 820 1730 0 1 {name=l143 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 820 1700 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {settles a full-scale step to 1 mV at tt} 860 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=M_bottom_in_n l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1670 0 1 {name=l147 sig_type=std_logic lab=bottom_n}
-C {devices/lab_pin.sym} 1180 1700 0 0 {name=l148 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1220 1730 0 1 {name=l149 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1220 1700 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {lifts the bottom plate to the input} 1260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1700 0 0 {name=M_bottom_pre_n l=0.13u w=4u ng=2 m=1 model="sg13_lv_nmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1670 0 1 {name=l153 sig_type=std_logic lab=bottom_n}
-C {devices/lab_pin.sym} 1580 1700 0 0 {name=l154 sig_type=std_logic lab=hold_late}
-C {devices/lab_pin.sym} 1620 1730 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 1700 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {precharge, 0.5 pF in a hold phase} 1660 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=M_top_pre_n l=0.13u w=4u ng=2 m=1 model="sg13_lv_pmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1730 0 1 {name=l159 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 1980 1700 0 0 {name=l160 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 2020 1670 0 1 {name=l161 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 1700 0 1 {name=l162 sig_type=std_logic lab=top_n}
-T {precharge, well on the boosted plate} 2060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M_top_gate_n l=0.13u w=4u ng=2 m=1 model="sg13_lv_pmos as=1.36p ad=0.68p ps=9.36u pd=4.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l165 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l166 sig_type=std_logic lab=control_n}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l167 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l168 sig_type=std_logic lab=top_n}
-T {charges the switch gate from the boost plate} 60 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M_control_track_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l171 sig_type=std_logic lab=control_n}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l172 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 420 2030 0 1 {name=l173 sig_type=std_logic lab=bottom_n}
-C {devices/lab_pin.sym} 420 2000 0 1 {name=l174 sig_type=std_logic lab=VSS}
-T {starts the gate charge} 460 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=M_control_hold_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 820 2030 0 1 {name=l177 sig_type=std_logic lab=control_n}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l178 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 820 1970 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 2000 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {turns the top switch off in hold} 860 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M_cascode_n l=0.13u w=6u ng=2 m=1 model="sg13_lv_nmos as=2.04p ad=1.02p ps=13.4u pd=6.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1970 0 1 {name=l183 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 2030 0 1 {name=l185 sig_type=std_logic lab=mid_n}
-C {devices/lab_pin.sym} 1220 2000 0 1 {name=l186 sig_type=std_logic lab=mid_n}
-T {isolated p-well tied to its source keeps Vdb below 1.5 V} 1260 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M_gate_off_n l=0.13u w=6u ng=2 m=1 model="sg13_lv_nmos as=2.04p ad=1.02p ps=13.4u pd=6.68u" spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1970 0 1 {name=l189 sig_type=std_logic lab=mid_n}
-C {devices/lab_pin.sym} 1580 2000 0 0 {name=l190 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1620 2030 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 2000 0 1 {name=l192 sig_type=std_logic lab=VSS}
-T {must overpower the top switch at the hold edge} 1660 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=C_boost_n model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1970 0 1 {name=l195 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 2000 2030 0 1 {name=l196 sig_type=std_logic lab=bottom_n}
-T {0.49 pF, ten times the gate load} 2060 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 2300 0 0 {name=c_INN m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 2270 0 1 {name=l203 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 400 2330 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 2300 0 0 {name=c_HOLDN m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 2270 0 1 {name=l206 sig_type=std_logic lab=HOLDN}
-C {devices/lab_pin.sym} 800 2330 0 1 {name=l207 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 2300 0 0 {name=c_gate_n m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 2270 0 1 {name=l209 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1200 2330 0 1 {name=l210 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 2300 0 0 {name=c_top_n m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 2270 0 1 {name=l212 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 1600 2330 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 2300 0 0 {name=c_bottom_n m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 2270 0 1 {name=l215 sig_type=std_logic lab=bottom_n}
-C {devices/lab_pin.sym} 2000 2330 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 2600 0 0 {name=c_control_n m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 2570 0 1 {name=l218 sig_type=std_logic lab=control_n}
-C {devices/lab_pin.sym} 0 2630 0 1 {name=l219 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 2600 0 0 {name=c_mid_n m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 2570 0 1 {name=l221 sig_type=std_logic lab=mid_n}
-C {devices/lab_pin.sym} 400 2630 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {two bootstrapped NMOS switches, P half above, N half below} -200 -120 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
+C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
+C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=INP}
+C {devices/ipin.sym} -200 120 0 0 {name=p3 lab=INN}
+C {devices/opin.sym} -200 160 0 0 {name=p4 lab=HOLDP}
+C {devices/opin.sym} -200 200 0 0 {name=p5 lab=HOLDN}
+C {devices/ipin.sym} -200 240 0 0 {name=p6 lab=SAMPLE}
+C {devices/ipin.sym} -200 280 0 0 {name=p7 lab=PD}
+
+N 0 0 1650 0 {lab=VDD}
+N 0 800 1650 800 {lab=VSS}
+C {devices/lab_pin.sym} 0 0 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 0 800 0 0 {name=l2 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 150 0 0 {name=M_control_off_p l=0.13u w=8u ng=2 m=1 model="sg13_lv_pmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+T {lifts control fast at the hold edge} 0 190 0 0 0.2 0.2 {}
+N 120 0 120 120 {lab=VDD}
+C {devices/lab_pin.sym} 80 150 0 0 {name=l3 lab=SAMPLE}
+N 120 150 150 150 {lab=VDD}
+C {devices/lab_pin.sym} 150 150 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 150 0 0 {name=M_control_pd_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+T {static, power-down} 220 190 0 0 0.2 0.2 {}
+N 280 0 280 120 {lab=VDD}
+C {devices/lab_pin.sym} 240 150 0 0 {name=l5 lab=power_up}
+N 280 150 310 150 {lab=VDD}
+C {devices/lab_pin.sym} 310 150 0 1 {name=l6 lab=VDD}
+N 120 180 120 250 {lab=control_p}
+N 280 180 280 250 {lab=control_p}
+N 120 250 280 250 {lab=control_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 330 0 0 {name=M_control_on_p l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+T {12u: SAMPLE itself turns the top switch on} 0 370 0 0 0.2 0.2 {}
+N 120 250 120 300 {lab=control_p}
+C {devices/lab_pin.sym} 80 330 0 0 {name=l7 lab=SAMPLE}
+N 120 330 150 330 {lab=VSS}
+C {devices/lab_pin.sym} 150 330 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=M_control_pu_p l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+T {static, as wide as M_control_on_p} 0 500 0 0 0.2 0.2 {}
+N 120 360 120 430 {lab=series_p}
+C {devices/lab_pin.sym} 80 460 0 0 {name=l9 lab=power_up}
+N 120 460 150 460 {lab=VSS}
+C {devices/lab_pin.sym} 150 460 0 1 {name=l10 lab=VSS}
+N 120 490 120 560 {lab=bottom_p}
+N 120 560 500 560 {lab=bottom_p}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 150 0 0 {name=M_top_pre_p l=0.13u w=24u ng=2 m=1 model="sg13_lv_pmos as=8.16p ad=4.08p ps=49.36u pd=24.68u" spiceprefix=X}
+T {24u: recharges the top plate within one hold phase, well on the plate} 360 100 0 0 0.2 0.2 {}
+N 500 0 500 120 {lab=VDD}
+C {devices/lab_pin.sym} 460 150 0 0 {name=l11 lab=gate_p}
+N 500 180 500 220 {lab=top_p}
+N 500 150 530 150 {lab=top_p}
+N 530 150 530 220 {lab=top_p}
+N 500 220 530 220 {lab=top_p}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C_boost_p model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {1.35 pF, boost near 0.8 VDD at ss} 520 290 0 0 0.2 0.2 {}
+N 500 220 500 270 {lab=top_p}
+N 500 330 500 560 {lab=bottom_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 650 0 0 {name=M_bottom_off_p l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+T {anchors the bottom plate in hold} 360 690 0 0 0.2 0.2 {}
+N 500 560 500 620 {lab=bottom_p}
+N 500 680 500 800 {lab=VSS}
+C {devices/lab_pin.sym} 460 650 0 0 {name=l12 lab=release_p}
+N 500 650 530 650 {lab=VSS}
+C {devices/lab_pin.sym} 530 650 0 1 {name=l13 lab=VSS}
+
+N 530 220 800 220 {lab=top_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 300 0 0 {name=M_top_gate_p l=0.13u w=24u ng=2 m=1 model="sg13_lv_pmos as=8.16p ad=4.08p ps=49.36u pd=24.68u" spiceprefix=X}
+T {24u: charges the switch gate from the top plate} 820 280 0 0 0.2 0.2 {}
+N 800 220 800 270 {lab=top_p}
+N 800 220 830 220 {lab=top_p}
+N 830 220 830 300 {lab=top_p}
+N 800 300 830 300 {lab=top_p}
+C {devices/lab_pin.sym} 760 300 0 0 {name=l14 lab=control_p}
+N 800 330 800 430 {lab=gate_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=M_cascode_p l=0.13u w=16u ng=2 m=1 model="sg13_lv_nmos as=5.44p ad=2.72p ps=33.36u pd=16.68u" spiceprefix=X}
+T {16u, gate at VDD, own p-well on its source: drain-source stays below 1.5 V while mid falls} 820 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 460 0 0 {name=l15 lab=VDD}
+N 800 490 800 520 {lab=mid_p}
+N 800 460 830 460 {lab=mid_p}
+N 830 460 830 520 {lab=mid_p}
+N 800 520 830 520 {lab=mid_p}
+N 830 520 900 520 {lab=mid_p}
+N 900 520 900 540 {lab=mid_p}
+C {sg13g2_pr/isolbox.sym} 900 600 0 0 {name=D_well_p model=isolbox l=8u w=10u spiceprefix=X}
+T {isolated p-well of M_cascode_p} 920 590 0 0 0.2 0.2 {}
+N 900 600 930 600 {lab=VDD}
+C {devices/lab_pin.sym} 930 600 0 1 {name=l16 lab=VDD}
+N 900 660 900 800 {lab=VSS}
+N 800 520 800 540 {lab=mid_p}
+N 800 540 800 580 {lab=mid_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 610 0 0 {name=M_gate_off_p l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+T {pulls the gate down through the cascode} 820 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 610 0 0 {name=l17 lab=sample_n}
+N 800 640 800 800 {lab=VSS}
+N 800 610 830 610 {lab=VSS}
+C {devices/lab_pin.sym} 830 610 0 1 {name=l18 lab=VSS}
+N 700 540 800 540 {lab=mid_p}
+N 700 540 700 680 {lab=mid_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 710 0 0 {name=M_gate_pd_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+T {static, power-down} 580 750 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 710 0 0 {name=l19 lab=PD}
+N 700 740 700 800 {lab=VSS}
+N 700 710 730 710 {lab=VSS}
+C {devices/lab_pin.sym} 730 710 0 1 {name=l20 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 120 0 0 {name=M_sample_up_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+T {release: low while tracking or while the gate is up} 1000 -60 0 0 0.2 0.2 {}
+N 1100 0 1100 90 {lab=VDD}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=l21 lab=SAMPLE}
+N 1100 120 1130 120 {lab=VDD}
+C {devices/lab_pin.sym} 1130 120 0 1 {name=l22 lab=VDD}
+N 1100 150 1100 200 {lab=stack_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 230 0 0 {name=M_sense_up_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+T {weak against M_sense_down_p, mid_p stops near VDD - Vth} 1140 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 230 0 0 {name=l23 lab=mid_p}
+N 1100 230 1130 230 {lab=VDD}
+C {devices/lab_pin.sym} 1130 230 0 1 {name=l24 lab=VDD}
+N 1100 260 1100 330 {lab=release_p}
+N 1100 330 1250 330 {lab=release_p}
+N 1250 330 1250 390 {lab=release_p}
+N 1100 330 1100 390 {lab=release_p}
+C {devices/lab_pin.sym} 1250 330 0 1 {name=l25 lab=release_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 420 0 0 {name=M_sample_down_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+T {releases at once} 1000 470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 420 0 0 {name=l26 lab=SAMPLE}
+N 1100 450 1100 800 {lab=VSS}
+N 1100 420 1130 420 {lab=VSS}
+C {devices/lab_pin.sym} 1130 420 0 1 {name=l27 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 420 0 0 {name=M_sense_down_p l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
+T {holds release low until the gate is down} 1160 470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1210 420 0 0 {name=l28 lab=mid_p}
+N 1250 450 1250 800 {lab=VSS}
+N 1250 420 1280 420 {lab=VSS}
+C {devices/lab_pin.sym} 1280 420 0 1 {name=l29 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 250 0 0 {name=M_bottom_in_p l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+T {12u: lifts the bottom plate to the input, small kick on INP} 1470 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1450 220 0 1 {name=l30 lab=bottom_p}
+C {devices/lab_pin.sym} 1410 250 0 0 {name=l31 lab=gate_p}
+N 1450 250 1480 250 {lab=VSS}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l32 lab=VSS}
+N 1450 280 1450 300 {lab=INP}
+N 1350 300 1450 300 {lab=INP}
+N 1350 300 1350 410 {lab=INP}
+N 1350 410 1350 520 {lab=INP}
+N 1300 410 1350 410 {lab=INP}
+C {devices/lab_pin.sym} 1300 410 0 0 {name=l33 lab=INP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 450 0 0 {name=M_switch_p l=0.13u w=30u ng=6 m=1 model="sg13_lv_nmos as=6.8p ad=5.1p ps=42.72u pd=32.04u" spiceprefix=X}
+T {30u: Ron below the 100 ohm source at ss} 1470 470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1410 450 0 0 {name=l34 lab=gate_p}
+N 1450 450 1480 450 {lab=VSS}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=l35 lab=VSS}
+N 1450 480 1450 520 {lab=INP}
+N 1350 520 1450 520 {lab=INP}
+N 1450 420 1450 390 {lab=HOLDP}
+N 1450 390 1600 390 {lab=HOLDP}
+C {devices/lab_pin.sym} 1600 390 0 1 {name=l36 lab=HOLDP}
+
+C {devices/capa.sym} 1000 700 0 0 {name=c_gate_p m=1 value=6f device="wire"}
+C {devices/lab_pin.sym} 1000 670 0 1 {name=l37 lab=gate_p}
+N 1000 730 1000 800 {lab=VSS}
+C {devices/capa.sym} 1040 700 0 0 {name=c_top_p m=1 value=4f device="wire"}
+C {devices/lab_pin.sym} 1040 670 0 1 {name=l38 lab=top_p}
+N 1040 730 1040 800 {lab=VSS}
+C {devices/capa.sym} 1150 700 0 0 {name=c_bottom_p m=1 value=6f device="wire"}
+C {devices/lab_pin.sym} 1150 670 0 1 {name=l39 lab=bottom_p}
+N 1150 730 1150 800 {lab=VSS}
+C {devices/capa.sym} 1190 700 0 0 {name=c_control_p m=1 value=4f device="wire"}
+C {devices/lab_pin.sym} 1190 670 0 1 {name=l40 lab=control_p}
+N 1190 730 1190 800 {lab=VSS}
+C {devices/capa.sym} 1300 700 0 0 {name=c_mid_p m=1 value=2f device="wire"}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=l41 lab=mid_p}
+N 1300 730 1300 800 {lab=VSS}
+C {devices/capa.sym} 1340 700 0 0 {name=c_release_p m=1 value=2f device="wire"}
+C {devices/lab_pin.sym} 1340 670 0 1 {name=l42 lab=release_p}
+N 1340 730 1340 800 {lab=VSS}
+C {devices/capa.sym} 1450 700 0 0 {name=c_series_p m=1 value=1f device="wire"}
+C {devices/lab_pin.sym} 1450 670 0 1 {name=l43 lab=series_p}
+N 1450 730 1450 800 {lab=VSS}
+C {devices/capa.sym} 1490 700 0 0 {name=c_stack_p m=1 value=1f device="wire"}
+C {devices/lab_pin.sym} 1490 670 0 1 {name=l44 lab=stack_p}
+N 1490 730 1490 800 {lab=VSS}
+C {devices/capa.sym} 1600 700 0 0 {name=c_HOLDP m=1 value=20f device="wire"}
+T {bus to fifteen preamps} 1560 620 0 0 0.2 0.2 {}
+N 1600 390 1600 670 {lab=HOLDP}
+N 1600 730 1600 800 {lab=VSS}
+C {devices/capa.sym} 1640 700 0 0 {name=c_INP m=1 value=10f device="wire"}
+C {devices/lab_pin.sym} 1640 670 0 1 {name=l45 lab=INP}
+N 1640 730 1640 800 {lab=VSS}
+
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 200 900 0 0 {name=x_sample_n VDD=VDD VSS=VSS prefix=sg13g2_}
+T {inv_16: a fast rise keeps the hold edge short, so injection is even} 120 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 900 0 0 {name=l46 lab=SAMPLE}
+N 240 900 300 900 {lab=sample_n}
+C {devices/lab_pin.sym} 300 900 0 1 {name=l47 lab=sample_n}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 900 0 0 {name=x_power_up VDD=VDD VSS=VSS prefix=sg13g2_}
+T {static} 480 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 900 0 0 {name=l48 lab=PD}
+N 540 900 600 900 {lab=power_up}
+C {devices/lab_pin.sym} 600 900 0 1 {name=l49 lab=power_up}
+C {devices/capa.sym} 800 900 0 0 {name=c_sample_n m=1 value=8f device="wire"}
+C {devices/lab_pin.sym} 800 870 0 1 {name=l50 lab=sample_n}
+C {devices/lab_pin.sym} 800 930 0 1 {name=l51 lab=VSS}
+C {devices/capa.sym} 900 900 0 0 {name=c_power_up m=1 value=4f device="wire"}
+C {devices/lab_pin.sym} 900 870 0 1 {name=l52 lab=power_up}
+C {devices/lab_pin.sym} 900 930 0 1 {name=l53 lab=VSS}
+
+N 0 1000 1650 1000 {lab=VDD}
+N 0 1800 1650 1800 {lab=VSS}
+C {devices/lab_pin.sym} 0 1000 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 0 1800 0 0 {name=l102 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1150 0 0 {name=M_control_off_n l=0.13u w=8u ng=2 m=1 model="sg13_lv_pmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+T {as in the P half} 0 1190 0 0 0.2 0.2 {}
+N 120 1000 120 1120 {lab=VDD}
+C {devices/lab_pin.sym} 80 1150 0 0 {name=l103 lab=SAMPLE}
+N 120 1150 150 1150 {lab=VDD}
+C {devices/lab_pin.sym} 150 1150 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1150 0 0 {name=M_control_pd_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+N 280 1000 280 1120 {lab=VDD}
+C {devices/lab_pin.sym} 240 1150 0 0 {name=l105 lab=power_up}
+N 280 1150 310 1150 {lab=VDD}
+C {devices/lab_pin.sym} 310 1150 0 1 {name=l106 lab=VDD}
+N 120 1180 120 1250 {lab=control_n}
+N 280 1180 280 1250 {lab=control_n}
+N 120 1250 280 1250 {lab=control_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1330 0 0 {name=M_control_on_n l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+N 120 1250 120 1300 {lab=control_n}
+C {devices/lab_pin.sym} 80 1330 0 0 {name=l107 lab=SAMPLE}
+N 120 1330 150 1330 {lab=VSS}
+C {devices/lab_pin.sym} 150 1330 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1460 0 0 {name=M_control_pu_n l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+N 120 1360 120 1430 {lab=series_n}
+C {devices/lab_pin.sym} 80 1460 0 0 {name=l109 lab=power_up}
+N 120 1460 150 1460 {lab=VSS}
+C {devices/lab_pin.sym} 150 1460 0 1 {name=l110 lab=VSS}
+N 120 1490 120 1560 {lab=bottom_n}
+N 120 1560 500 1560 {lab=bottom_n}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1150 0 0 {name=M_top_pre_n l=0.13u w=24u ng=2 m=1 model="sg13_lv_pmos as=8.16p ad=4.08p ps=49.36u pd=24.68u" spiceprefix=X}
+N 500 1000 500 1120 {lab=VDD}
+C {devices/lab_pin.sym} 460 1150 0 0 {name=l111 lab=gate_n}
+N 500 1180 500 1220 {lab=top_n}
+N 500 1150 530 1150 {lab=top_n}
+N 530 1150 530 1220 {lab=top_n}
+N 500 1220 530 1220 {lab=top_n}
+C {sg13g2_pr/cap_cmim.sym} 500 1300 0 0 {name=C_boost_n model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+N 500 1220 500 1270 {lab=top_n}
+N 500 1330 500 1560 {lab=bottom_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1650 0 0 {name=M_bottom_off_n l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+N 500 1560 500 1620 {lab=bottom_n}
+N 500 1680 500 1800 {lab=VSS}
+C {devices/lab_pin.sym} 460 1650 0 0 {name=l112 lab=release_n}
+N 500 1650 530 1650 {lab=VSS}
+C {devices/lab_pin.sym} 530 1650 0 1 {name=l113 lab=VSS}
+
+N 530 1220 800 1220 {lab=top_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1300 0 0 {name=M_top_gate_n l=0.13u w=24u ng=2 m=1 model="sg13_lv_pmos as=8.16p ad=4.08p ps=49.36u pd=24.68u" spiceprefix=X}
+N 800 1220 800 1270 {lab=top_n}
+N 800 1220 830 1220 {lab=top_n}
+N 830 1220 830 1300 {lab=top_n}
+N 800 1300 830 1300 {lab=top_n}
+C {devices/lab_pin.sym} 760 1300 0 0 {name=l114 lab=control_n}
+N 800 1330 800 1430 {lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1460 0 0 {name=M_cascode_n l=0.13u w=16u ng=2 m=1 model="sg13_lv_nmos as=5.44p ad=2.72p ps=33.36u pd=16.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 760 1460 0 0 {name=l115 lab=VDD}
+N 800 1490 800 1520 {lab=mid_n}
+N 800 1460 830 1460 {lab=mid_n}
+N 830 1460 830 1520 {lab=mid_n}
+N 800 1520 830 1520 {lab=mid_n}
+N 830 1520 900 1520 {lab=mid_n}
+N 900 1520 900 1540 {lab=mid_n}
+C {sg13g2_pr/isolbox.sym} 900 1600 0 0 {name=D_well_n model=isolbox l=8u w=10u spiceprefix=X}
+N 900 1600 930 1600 {lab=VDD}
+C {devices/lab_pin.sym} 930 1600 0 1 {name=l116 lab=VDD}
+N 900 1660 900 1800 {lab=VSS}
+N 800 1520 800 1540 {lab=mid_n}
+N 800 1540 800 1580 {lab=mid_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1610 0 0 {name=M_gate_off_n l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 760 1610 0 0 {name=l117 lab=sample_n}
+N 800 1640 800 1800 {lab=VSS}
+N 800 1610 830 1610 {lab=VSS}
+C {devices/lab_pin.sym} 830 1610 0 1 {name=l118 lab=VSS}
+N 700 1540 800 1540 {lab=mid_n}
+N 700 1540 700 1680 {lab=mid_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1710 0 0 {name=M_gate_pd_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 660 1710 0 0 {name=l119 lab=PD}
+N 700 1740 700 1800 {lab=VSS}
+N 700 1710 730 1710 {lab=VSS}
+C {devices/lab_pin.sym} 730 1710 0 1 {name=l120 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1120 0 0 {name=M_sample_up_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+N 1100 1000 1100 1090 {lab=VDD}
+C {devices/lab_pin.sym} 1060 1120 0 0 {name=l121 lab=SAMPLE}
+N 1100 1120 1130 1120 {lab=VDD}
+C {devices/lab_pin.sym} 1130 1120 0 1 {name=l122 lab=VDD}
+N 1100 1150 1100 1200 {lab=stack_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1230 0 0 {name=M_sense_up_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1230 0 0 {name=l123 lab=mid_n}
+N 1100 1230 1130 1230 {lab=VDD}
+C {devices/lab_pin.sym} 1130 1230 0 1 {name=l124 lab=VDD}
+N 1100 1260 1100 1330 {lab=release_n}
+N 1100 1330 1250 1330 {lab=release_n}
+N 1250 1330 1250 1390 {lab=release_n}
+N 1100 1330 1100 1390 {lab=release_n}
+C {devices/lab_pin.sym} 1250 1330 0 1 {name=l125 lab=release_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1420 0 0 {name=M_sample_down_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1420 0 0 {name=l126 lab=SAMPLE}
+N 1100 1450 1100 1800 {lab=VSS}
+N 1100 1420 1130 1420 {lab=VSS}
+C {devices/lab_pin.sym} 1130 1420 0 1 {name=l127 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1420 0 0 {name=M_sense_down_n l=0.13u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 1210 1420 0 0 {name=l128 lab=mid_n}
+N 1250 1450 1250 1800 {lab=VSS}
+N 1250 1420 1280 1420 {lab=VSS}
+C {devices/lab_pin.sym} 1280 1420 0 1 {name=l129 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 1250 0 0 {name=M_bottom_in_n l=0.13u w=12u ng=2 m=1 model="sg13_lv_nmos as=4.08p ad=2.04p ps=25.36u pd=12.68u" spiceprefix=X}
+C {devices/lab_pin.sym} 1450 1220 0 1 {name=l130 lab=bottom_n}
+C {devices/lab_pin.sym} 1410 1250 0 0 {name=l131 lab=gate_n}
+N 1450 1250 1480 1250 {lab=VSS}
+C {devices/lab_pin.sym} 1480 1250 0 1 {name=l132 lab=VSS}
+N 1450 1280 1450 1300 {lab=INN}
+N 1350 1300 1450 1300 {lab=INN}
+N 1350 1300 1350 1410 {lab=INN}
+N 1350 1410 1350 1520 {lab=INN}
+N 1300 1410 1350 1410 {lab=INN}
+C {devices/lab_pin.sym} 1300 1410 0 0 {name=l133 lab=INN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1430 1450 0 0 {name=M_switch_n l=0.13u w=30u ng=6 m=1 model="sg13_lv_nmos as=6.8p ad=5.1p ps=42.72u pd=32.04u" spiceprefix=X}
+C {devices/lab_pin.sym} 1410 1450 0 0 {name=l134 lab=gate_n}
+N 1450 1450 1480 1450 {lab=VSS}
+C {devices/lab_pin.sym} 1480 1450 0 1 {name=l135 lab=VSS}
+N 1450 1480 1450 1520 {lab=INN}
+N 1350 1520 1450 1520 {lab=INN}
+N 1450 1420 1450 1390 {lab=HOLDN}
+N 1450 1390 1600 1390 {lab=HOLDN}
+C {devices/lab_pin.sym} 1600 1390 0 1 {name=l136 lab=HOLDN}
+
+C {devices/capa.sym} 1000 1700 0 0 {name=c_gate_n m=1 value=6f device="wire"}
+C {devices/lab_pin.sym} 1000 1670 0 1 {name=l137 lab=gate_n}
+N 1000 1730 1000 1800 {lab=VSS}
+C {devices/capa.sym} 1040 1700 0 0 {name=c_top_n m=1 value=4f device="wire"}
+C {devices/lab_pin.sym} 1040 1670 0 1 {name=l138 lab=top_n}
+N 1040 1730 1040 1800 {lab=VSS}
+C {devices/capa.sym} 1150 1700 0 0 {name=c_bottom_n m=1 value=6f device="wire"}
+C {devices/lab_pin.sym} 1150 1670 0 1 {name=l139 lab=bottom_n}
+N 1150 1730 1150 1800 {lab=VSS}
+C {devices/capa.sym} 1190 1700 0 0 {name=c_control_n m=1 value=4f device="wire"}
+C {devices/lab_pin.sym} 1190 1670 0 1 {name=l140 lab=control_n}
+N 1190 1730 1190 1800 {lab=VSS}
+C {devices/capa.sym} 1300 1700 0 0 {name=c_mid_n m=1 value=2f device="wire"}
+C {devices/lab_pin.sym} 1300 1670 0 1 {name=l141 lab=mid_n}
+N 1300 1730 1300 1800 {lab=VSS}
+C {devices/capa.sym} 1340 1700 0 0 {name=c_release_n m=1 value=2f device="wire"}
+C {devices/lab_pin.sym} 1340 1670 0 1 {name=l142 lab=release_n}
+N 1340 1730 1340 1800 {lab=VSS}
+C {devices/capa.sym} 1450 1700 0 0 {name=c_series_n m=1 value=1f device="wire"}
+C {devices/lab_pin.sym} 1450 1670 0 1 {name=l143 lab=series_n}
+N 1450 1730 1450 1800 {lab=VSS}
+C {devices/capa.sym} 1490 1700 0 0 {name=c_stack_n m=1 value=1f device="wire"}
+C {devices/lab_pin.sym} 1490 1670 0 1 {name=l144 lab=stack_n}
+N 1490 1730 1490 1800 {lab=VSS}
+C {devices/capa.sym} 1600 1700 0 0 {name=c_HOLDN m=1 value=20f device="wire"}
+N 1600 1390 1600 1670 {lab=HOLDN}
+N 1600 1730 1600 1800 {lab=VSS}
+C {devices/capa.sym} 1640 1700 0 0 {name=c_INN m=1 value=10f device="wire"}
+C {devices/lab_pin.sym} 1640 1670 0 1 {name=l145 lab=INN}
+N 1640 1730 1640 1800 {lab=VSS}
+
+C {devices/lab_pin.sym} 280 250 0 1 {name=l60 lab=control_p}
+C {devices/lab_pin.sym} 120 430 0 1 {name=l61 lab=series_p}
+C {devices/lab_pin.sym} 500 560 0 1 {name=l62 lab=bottom_p}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l63 lab=top_p}
+C {devices/lab_pin.sym} 800 430 0 1 {name=l64 lab=gate_p}
+C {devices/lab_pin.sym} 900 520 0 1 {name=l65 lab=mid_p}
+C {devices/lab_pin.sym} 1100 200 0 1 {name=l66 lab=stack_p}
+C {devices/lab_pin.sym} 280 1250 0 1 {name=l160 lab=control_n}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l161 lab=series_n}
+C {devices/lab_pin.sym} 500 1560 0 1 {name=l162 lab=bottom_n}
+C {devices/lab_pin.sym} 500 1220 0 0 {name=l163 lab=top_n}
+C {devices/lab_pin.sym} 800 1430 0 1 {name=l164 lab=gate_n}
+C {devices/lab_pin.sym} 900 1520 0 1 {name=l165 lab=mid_n}
+C {devices/lab_pin.sym} 1100 1200 0 1 {name=l166 lab=stack_n}

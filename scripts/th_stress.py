@@ -4,6 +4,7 @@ Gate to bulk counts only while the channel is off (Vgs and Vgd both below 0.3 V 
 -0.3 V for a PMOS), because a conducting channel shields the oxide from the bulk.
 """
 
+import argparse
 import os
 import sys
 
@@ -53,13 +54,14 @@ def subcircuit_devices(netlist_path, name="track_hold"):
     raise BenchDataError(f"{netlist_path}: no complete subcircuit {name}")
 
 
-def node_voltage(data, node):
-    if node in PORTS:
-        column = PORTS[node]
-        if column is None:
-            return np.zeros_like(data["time"])
+def node_voltage(data, node, instance=INSTANCE):
+    ports = PORTS if instance == INSTANCE else {name: f"v({name.lower()})" for name in PORTS}
+    if node == "VSS":
+        return np.zeros_like(data["time"])
+    if node in ports:
+        column = ports[node]
     else:
-        column = f"v({INSTANCE}.{node.lower()})"
+        column = f"v({instance}.{node.lower()})"
     if column not in data:
         raise BenchDataError(f"vector {column} missing for track_hold node {node}")
     return data[column]
@@ -82,10 +84,10 @@ def device_stress(kind, voltages):
     return worst
 
 
-def worst_device(data, devices):
+def worst_device(data, devices, instance=INSTANCE):
     worst = (-1.0, None)
     for kind, name, nodes in devices:
-        stress = device_stress(kind, [node_voltage(data, node) for node in nodes])
+        stress = device_stress(kind, [node_voltage(data, node, instance) for node in nodes])
         if stress > worst[0]:
             worst = (stress, name)
     if worst[1] is None:
@@ -95,10 +97,14 @@ def worst_device(data, devices):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data_path = argv[1] if len(argv) > 1 else os.path.join(folder, "th.dat")
-    netlist_path = argv[2] if len(argv) > 2 else os.path.join(folder, "cells.spice")
-    devices = subcircuit_devices(netlist_path)
-    stress, name = worst_device(read_wrdata(data_path), devices)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("data", nargs="?", default=os.path.join(folder, "th.dat"))
+    parser.add_argument("netlist", nargs="?", default=os.path.join(folder, "cells.spice"))
+    # a block bench instantiates track_hold at the top as xth, with its ports on nets of the same names
+    parser.add_argument("--instance", default=INSTANCE)
+    args = parser.parse_args(argv[1:])
+    devices = subcircuit_devices(args.netlist)
+    stress, name = worst_device(read_wrdata(args.data), devices, args.instance)
     print(f"th_max_v = {stress:.4f}")
     print(f"th_worst_device {name}", file=sys.stderr)
 

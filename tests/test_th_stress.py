@@ -96,3 +96,12 @@ def test_command_line_prints_the_figure(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "th_max_v = 1.2000"
+
+
+def test_block_bench_reads_its_own_port_names():
+    data = waveforms(**{"v(holdp)": [0.8] * 5, "v(inp)": [0.8] * 5, "v(xth.gate_p)": [2.1] * 5})
+    devices = [("n", "XM_switch_p", ["HOLDP", "gate_p", "INP", "VSS"])]
+    stress, name = th_stress.worst_device(data, devices, "xth")
+    assert stress == pytest.approx(1.3)
+    with pytest.raises(BenchDataError):
+        th_stress.worst_device(data, devices)
