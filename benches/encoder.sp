@@ -1,120 +1,207 @@
-encoder with its flip-flop loads, 16 clean codes and bubble cases
+encoder behind clock_phases, T lines from SR latches set by latch-like drivers, clean and bubbled codes
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 
-* CAPTURE from 50 ps edges through a kit buffer, falling at 2k+1 ns
-vcapture capture_source 0 pulse(0 {vdd} 1.96n 50p 50p 0.95n 2n)
-xcapture capture capture_source bench 0 sg13g2_buf_2
-
-* PD clears the flip-flops until 1.5 ns and again from 55.2 ns
-vpd pd_source 0 pwl(0 {vdd} 1.475n {vdd} 1.525n 0 55.175n 0 55.225n {vdd})
+* PD high until 1.5 ns and again from 60.5 ns
+vpd pd_source 0 pwl(0 {vdd} 1.475n {vdd} 1.525n 0 60.475n 0 60.525n {vdd})
 rpd pd_source pd 1k
+cpd pd 0 20f
+xpdn pd_n pd bench 0 sg13g2_inv_1
 
-* thermometer vectors n = 1..25 change at 2n+1.6 ns, codes
-* 0 1 2 ... 15, then bubble cases with codes 7 0 1 5 9 12 13 14 0:
-* T1..T7 high with T9 high, T2 alone, T1 and T3, T1..T5 and T7, T1..T9 and T11,
-* T1..T12 and T14, T1..T13 and T15, T1..T14, all low
-vt1 t1_source 0 pwl(0 0 5.575n 0 5.625n {vdd} 37.575n {vdd} 37.625n 0 39.575n 0 39.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt1 t1_source t1 1k
-vt2 t2_source 0 pwl(0 0 7.575n 0 7.625n {vdd} 39.575n {vdd} 39.625n 0 41.575n 0 41.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt2 t2_source t2 1k
-vt3 t3_source 0 pwl(0 0 9.575n 0 9.625n {vdd} 37.575n {vdd} 37.625n 0 39.575n 0 39.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt3 t3_source t3 1k
-vt4 t4_source 0 pwl(0 0 11.575n 0 11.625n {vdd} 37.575n {vdd} 37.625n 0 41.575n 0 41.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt4 t4_source t4 1k
-vt5 t5_source 0 pwl(0 0 13.575n 0 13.625n {vdd} 37.575n {vdd} 37.625n 0 41.575n 0 41.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt5 t5_source t5 1k
-vt6 t6_source 0 pwl(0 0 15.575n 0 15.625n {vdd} 37.575n {vdd} 37.625n 0 43.575n 0 43.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt6 t6_source t6 1k
-vt7 t7_source 0 pwl(0 0 17.575n 0 17.625n {vdd} 37.575n {vdd} 37.625n 0 41.575n 0 41.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt7 t7_source t7 1k
-vt8 t8_source 0 pwl(0 0 19.575n 0 19.625n {vdd} 35.575n {vdd} 35.625n 0 43.575n 0 43.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt8 t8_source t8 1k
-vt9 t9_source 0 pwl(0 0 21.575n 0 21.625n {vdd} 37.575n {vdd} 37.625n 0 43.575n 0 43.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt9 t9_source t9 1k
-vt10 t10_source 0 pwl(0 0 23.575n 0 23.625n {vdd} 35.575n {vdd} 35.625n 0 45.575n 0 45.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt10 t10_source t10 1k
-vt11 t11_source 0 pwl(0 0 25.575n 0 25.625n {vdd} 35.575n {vdd} 35.625n 0 43.575n 0 43.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt11 t11_source t11 1k
-vt12 t12_source 0 pwl(0 0 27.575n 0 27.625n {vdd} 35.575n {vdd} 35.625n 0 45.575n 0 45.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt12 t12_source t12 1k
-vt13 t13_source 0 pwl(0 0 29.575n 0 29.625n {vdd} 35.575n {vdd} 35.625n 0 47.575n 0 47.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt13 t13_source t13 1k
-vt14 t14_source 0 pwl(0 0 31.575n 0 31.625n {vdd} 35.575n {vdd} 35.625n 0 45.575n 0 45.625n {vdd} 47.575n {vdd} 47.625n 0 49.575n 0 49.625n {vdd} 51.575n {vdd} 51.625n 0)
-rt14 t14_source t14 1k
-vt15 t15_source 0 pwl(0 0 33.575n 0 33.625n {vdd} 35.575n {vdd} 35.625n 0 47.575n 0 47.625n {vdd} 49.575n {vdd} 49.625n 0)
-rt15 t15_source t15 1k
+* CK as at the top, rising at about 2n ns, with the sampler's clock pins
+vclock clock_source 0 pulse(0 {vdd} 1.96n 50p 50p 0.95n 2n)
+xgate clock_n clock_source pd_n bench 0 sg13g2_nand2_1
+xck ck clock_n bench 0 sg13g2_inv_4
+cck ck 0 15f
+csampler ck 0 56f
 
-* FIRE moves at 2n+0.2 ns, low in every third period
-vfire fire_source 0 pwl(0 0 2.175n 0 2.225n {vdd} 6.175n {vdd} 6.225n 0 8.175n 0 8.225n {vdd} 12.175n {vdd} 12.225n 0 14.175n 0 14.225n {vdd} 18.175n {vdd} 18.225n 0 20.175n 0 20.225n {vdd} 24.175n {vdd} 24.225n 0 26.175n 0 26.225n {vdd} 30.175n {vdd} 30.225n 0 32.175n 0 32.225n {vdd} 36.175n {vdd} 36.225n 0 38.175n 0 38.225n {vdd} 42.175n {vdd} 42.225n 0 44.175n 0 44.225n {vdd} 48.175n {vdd} 48.225n 0 50.175n 0 50.225n {vdd})
-rfire fire_source fire 1k
+* FIRE from a flip-flop on CK like the sampler's; sample n is taken in tick n
+vpattern pattern 0 pwl(0 0 1.275n 0 1.325n {vdd} 9.275n {vdd} 9.325n 0 11.275n 0 11.325n {vdd}
++ 19.275n {vdd} 19.325n 0 21.275n 0 21.325n {vdd} 37.275n {vdd} 37.325n 0 39.275n 0 39.325n {vdd})
+xfire fire fire_n ck pattern pd_n bench 0 sg13g2_dfrbp_1
+cfire fire 0 10f
 
-xdut vdd 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fire vdd capture pd code3 code2 code1 code0 valid encoder
+xphases vdd 0 ck fire pd sample strobe connect capture clock_phases
+cstrobe strobe 0 180f
+cconnect connect 0 180f
+csample sample 0 40f
+ccapture capture 0 15f
 
-* next stage: a kit flip-flop on each output
-xload3 l3 lb3 capture code3 vdd vdd 0 sg13g2_dfrbp_1
-xload2 l2 lb2 capture code2 vdd vdd 0 sg13g2_dfrbp_1
-xload1 l1 lb1 capture code1 vdd vdd 0 sg13g2_dfrbp_1
-xload0 l0 lb0 capture code0 vdd vdd 0 sg13g2_dfrbp_1
-xloadv lv lbv capture valid vdd vdd 0 sg13g2_dfrbp_1
+* comparator latches: the outputs rest low and one rises a latch delay after STROBE, until STROBE falls
+* the delay is a kit chain, about 0.5 ns from STROBE to T at tt (a 1 mV input), or left out (fast), per sample
+vfast fast 0 pwl(0 0 8.025n 0 8.075n {vdd} 10.025n {vdd} 10.075n 0 18.025n 0 18.075n {vdd} 20.025n
++ {vdd} 20.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 34.025n 0 34.075n {vdd} 36.025n
++ {vdd} 36.075n 0 44.025n 0 44.075n {vdd} 46.025n {vdd} 46.075n 0 48.025n 0 48.075n {vdd} 50.025n
++ {vdd} 50.075n 0 54.025n 0 54.075n {vdd} 56.025n {vdd} 56.075n 0)
+xchain strobe_delayed strobe bench 0 sg13g2_dlygate4sd1_1
+xwindow decide_n strobe_delayed fast strobe bench 0 sg13g2_o21ai_1
+xdecide decide decide_n bench 0 sg13g2_inv_8
+
+* decision of comparator k for sample n, set 50 ps after the rising edge that strobes it
+vd1 d1 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 48.025n {vdd} 48.075n 0 50.025n 0 50.075n {vdd})
+vd2 d2 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 50.025n {vdd}
++ 50.075n 0 52.025n 0 52.075n {vdd})
+vd3 d3 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 48.025n {vdd} 48.075n 0 50.025n 0 50.075n {vdd})
+vd4 d4 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 48.025n {vdd}
++ 48.075n 0 52.025n 0 52.075n {vdd})
+vd5 d5 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 48.025n {vdd} 48.075n 0 52.025n 0 52.075n {vdd})
+vd6 d6 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 38.025n 0 38.075n {vdd} 48.025n {vdd}
++ 48.075n 0 52.025n 0 52.075n {vdd})
+vd7 d7 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 18.025n {vdd} 18.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 38.025n 0 38.075n {vdd} 42.025n {vdd}
++ 42.075n 0 44.025n 0 44.075n {vdd} 48.025n {vdd} 48.075n 0 52.025n 0 52.075n {vdd})
+vd8 d8 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 16.025n {vdd} 16.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 38.025n 0 38.075n {vdd} 42.025n {vdd}
++ 42.075n 0 44.025n 0 44.075n {vdd} 46.025n {vdd} 46.075n 0 52.025n 0 52.075n {vdd})
+vd9 d9 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 38.025n 0 38.075n {vdd} 42.025n {vdd}
++ 42.075n 0 44.025n 0 44.075n {vdd} 48.025n {vdd} 48.075n 0 52.025n 0 52.075n {vdd} 56.025n {vdd}
++ 56.075n 0)
+vd10 d10 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 38.025n 0 38.075n {vdd} 42.025n {vdd}
++ 42.075n 0 52.025n 0 52.075n {vdd})
+vd11 d11 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 34.025n 0 34.075n {vdd} 36.025n {vdd} 36.075n 0 40.025n 0 40.075n {vdd} 42.025n {vdd}
++ 42.075n 0 52.025n 0 52.075n {vdd} 56.025n {vdd} 56.075n 0)
+vd12 d12 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 30.025n 0 30.075n {vdd} 32.025n {vdd}
++ 32.075n 0 40.025n 0 40.075n {vdd} 42.025n {vdd} 42.075n 0 52.025n 0 52.075n {vdd} 56.025n {vdd}
++ 56.075n 0)
+vd13 d13 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 26.025n 0 26.075n {vdd} 28.025n {vdd} 28.075n 0 40.025n 0 40.075n {vdd} 42.025n {vdd}
++ 42.075n 0 52.025n 0 52.075n {vdd} 54.025n {vdd} 54.075n 0)
+vd14 d14 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 20.025n 0 20.075n {vdd} 24.025n {vdd}
++ 24.075n 0 40.025n 0 40.075n {vdd} 42.025n {vdd} 42.075n 0 54.025n 0 54.075n {vdd} 56.025n {vdd}
++ 56.075n 0)
+vd15 d15 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {vdd} 10.025n {vdd}
++ 10.075n 0 12.025n 0 12.075n {vdd} 14.025n {vdd} 14.075n 0 22.025n 0 22.075n {vdd} 24.025n {vdd}
++ 24.075n 0 40.025n 0 40.075n {vdd} 42.025n {vdd} 42.075n 0 52.025n 0 52.075n {vdd} 54.025n {vdd}
++ 54.075n 0)
+
+.subckt comparator_model d decide t vdd vss bench
+xset set decide d bench vss sg13g2_and2_1
+xreset reset d decide bench vss sg13g2_nor2b_1
+xsr vdd vss set reset t sr_latch
+cwire t vss 5f
+.ends
+xc1 d1 decide t1 vdd 0 bench comparator_model
+xc2 d2 decide t2 vdd 0 bench comparator_model
+xc3 d3 decide t3 vdd 0 bench comparator_model
+xc4 d4 decide t4 vdd 0 bench comparator_model
+xc5 d5 decide t5 vdd 0 bench comparator_model
+xc6 d6 decide t6 vdd 0 bench comparator_model
+xc7 d7 decide t7 vdd 0 bench comparator_model
+xc8 d8 decide t8 vdd 0 bench comparator_model
+xc9 d9 decide t9 vdd 0 bench comparator_model
+xc10 d10 decide t10 vdd 0 bench comparator_model
+xc11 d11 decide t11 vdd 0 bench comparator_model
+xc12 d12 decide t12 vdd 0 bench comparator_model
+xc13 d13 decide t13 vdd 0 bench comparator_model
+xc14 d14 decide t14 vdd 0 bench comparator_model
+xc15 d15 decide t15 vdd 0 bench comparator_model
+
+* SR latches start reset: a NOR pair left by the operating point can sit metastable
+.ic v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0 v(t8)=0
++ v(t9)=0 v(t10)=0 v(t11)=0 v(t12)=0 v(t13)=0 v(t14)=0 v(t15)=0
+
+xdut vdd 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fire capture pd
++ code3 code2 code1 code0 valid encoder
+
+* next stage: a kit inverter on each output, about twice a flip-flop's D pin
+xload3 l3 code3 bench 0 sg13g2_inv_1
+xload2 l2 code2 bench 0 sg13g2_inv_1
+xload1 l1 code1 bench 0 sg13g2_inv_1
+xload0 l0 code0 bench 0 sg13g2_inv_1
+xloadv lv valid bench 0 sg13g2_inv_1
 
 .control
-save v(vdd) v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.code3_d) v(xdut.code2_d) v(xdut.code1_d) v(xdut.code0_d)
-tran 5p 57n
+save v(vdd) v(ck) v(strobe) v(capture) v(t15) v(code3) v(code2) v(code1) v(code0) v(valid)
++ v(xdut.code3_d) v(xdut.code2_d) v(xdut.code1_d) v(xdut.code0_d)
+tran 50p 62n
+set wr_singlescale
+set wr_vecnames
+wrdata encoder_timing.txt v(capture) v(xdut.code3_d) v(xdut.code2_d) v(xdut.code1_d) v(xdut.code0_d)
 let supply = v(vdd)[0]
 let half = supply / 2
-compose expected values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 7 0 1 5 9 12 13 14 0
-compose fired values 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1
+meas tran first_edge when v(ck)=$&half rise=1
+let offset = first_edge - 2n
+
+* stated codes: clean 15 0 15 0 8 7 1 14 2 13 3 12 4 11 5 10 6 9, then bubbles
+* T1..T7 and T9 give 7, T2 alone 0, T1 and T3 1, T1..T13 and T15 13, T1..T12 and T14 12, T1..T8 and T10 8
+compose fired values 1 1 1 1 0 1 1 1 1 0 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1
+compose expected values 15 0 15 0 0 8 7 1 14 14 2 13 3 12 4 11 5 10 10 6 9 7 0 1 13 12 8
 let encoder_errors = 0
 let valid_errors = 0
-let encoder_late = 0
 
-* CODE after the falling CAPTURE edge at 2n+3 ns, encoder output 0.6 ns after T moves
+* sample n is loaded at the rising edge of tick n + 2 and read 1.5 ns later
 let n = 1
-while n <= 25
-  let t_code = 2n * n + 4.5n
-  let t_ready = 2n * n + 2.2n
-  meas tran b3 find v(code3) at=$&t_code
-  meas tran b2 find v(code2) at=$&t_code
-  meas tran b1 find v(code1) at=$&t_code
-  meas tran b0 find v(code0) at=$&t_code
-  meas tran bv find v(valid) at=$&t_code
-  meas tran d3 find v(xdut.code3_d) at=$&t_ready
-  meas tran d2 find v(xdut.code2_d) at=$&t_ready
-  meas tran d1 find v(xdut.code1_d) at=$&t_ready
-  meas tran d0 find v(xdut.code0_d) at=$&t_ready
+while n <= 27
+  let t_read = 2n * n + 5.5n + offset
+  meas tran b3 find v(code3) at=$&t_read
+  meas tran b2 find v(code2) at=$&t_read
+  meas tran b1 find v(code1) at=$&t_read
+  meas tran b0 find v(code0) at=$&t_read
+  meas tran bv find v(valid) at=$&t_read
   let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
-  let early = 8 * (d3 gt half) + 4 * (d2 gt half) + 2 * (d1 gt half) + (d0 gt half)
-  if code ne expected[n - 1]
+  let stated = expected[n - 1]
+  if code ne stated
     let encoder_errors = encoder_errors + 1
-    echo "vector $&n: code $&code, expected $&expected[$&n - 1]"
-  end
-  if early ne expected[n - 1]
-    let encoder_late = encoder_late + 1
+    echo "sample $&n: code $&code, stated $&stated"
   end
   if (bv gt half) ne fired[n - 1]
+    let encoder_errors = encoder_errors + 1
     let valid_errors = valid_errors + 1
+    echo "sample $&n: VALID wrong"
   end
   let n = n + 1
 end
 
 * cleared by PD
-meas tran p3 max v(code3) from=56.2n to=57n
-meas tran p2 max v(code2) from=56.2n to=57n
-meas tran p1 max v(code1) from=56.2n to=57n
-meas tran p0 max v(code0) from=56.2n to=57n
-meas tran pv max v(valid) from=56.2n to=57n
+meas tran p3 max v(code3) from=61.5n to=62n
+meas tran p2 max v(code2) from=61.5n to=62n
+meas tran p1 max v(code1) from=61.5n to=62n
+meas tran p0 max v(code0) from=61.5n to=62n
+meas tran pv max v(valid) from=61.5n to=62n
 let pd_errors = (p3 gt half) + (p2 gt half) + (p1 gt half) + (p0 gt half) + (pv gt half)
 
-* slowest encoder output, 15 to the T9 bubble at 35.6 ns
-meas tran settle3 when v(xdut.code3_d)=$&half cross=LAST from=35.6n to=37n
-let encoder_delay_ps = (settle3 - 35.6n) * 1e12
+* latch models: T15 falls for sample 2 (slow), strobed in tick 3, and rises for sample 3 (fast)
+let t_strobe = offset + 5.5n
+meas tran latch_model trig v(strobe) val=$&half rise=1 td=$&t_strobe targ v(t15) val=$&half fall=1 td=$&t_strobe
+let latch_model_ns = latch_model * 1e9
+let t_fast = offset + 7.5n
+meas tran latch_fast trig v(strobe) val=$&half rise=1 td=$&t_fast targ v(t15) val=$&half rise=1 td=$&t_fast
+let latch_fast_ns = latch_fast * 1e9
 
 echo "encoder_errors = $&encoder_errors"
-echo "encoder_late = $&encoder_late"
 echo "valid_errors = $&valid_errors"
 echo "pd_errors = $&pd_errors"
-echo "encoder_delay_ps = $&encoder_delay_ps"
+echo "latch_model_ns = $&latch_model_ns"
+echo "latch_fast_ns = $&latch_fast_ns"
 .endc
 .end

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 440 {}
+B 4 -100 -20 100 420 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -63,14 +63,11 @@ L 4 -120 340 -100 340 {}
 B 5 -122.5 337.5 -117.5 342.5 {name=FIRE dir=in}
 T {FIRE} -95 334 0 0 0.15 0.15 {}
 L 4 -120 360 -100 360 {}
-B 5 -122.5 357.5 -117.5 362.5 {name=SAMPLE dir=in}
-T {SAMPLE} -95 354 0 0 0.15 0.15 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=CAPTURE dir=in}
+T {CAPTURE} -95 354 0 0 0.15 0.15 {}
 L 4 -120 380 -100 380 {}
-B 5 -122.5 377.5 -117.5 382.5 {name=CAPTURE dir=in}
-T {CAPTURE} -95 374 0 0 0.15 0.15 {}
-L 4 -120 400 -100 400 {}
-B 5 -122.5 397.5 -117.5 402.5 {name=PD dir=in}
-T {PD} -95 394 0 0 0.15 0.15 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=PD dir=in}
+T {PD} -95 374 0 0 0.15 0.15 {}
 L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=CODE3 dir=out}
 T {CODE3} 95 -6 0 1 0.15 0.15 {}

@@ -61,7 +61,7 @@ xarray VDD VSS HOLDP HOLDN
 xencoder VDD VSS
 + T1 T2 T3 T4 T5 T6 T7 T8
 + T9 T10 T11 T12 T13 T14 T15
-+ FIRE SAMPLE CAPTURE PD CODE3 CODE2 CODE1 CODE0 VALID encoder
++ FIRE CAPTURE PD CODE3 CODE2 CODE1 CODE0 VALID encoder
 
 * wire estimates between blocks
 Cw_ck CK VSS 15f
