@@ -32,6 +32,44 @@ Gain error of about 4 percent
    differential about 1.04 times the input at tt and ff_cold. A wider switch settles faster but raises
    the error to 7 percent. Open.
 
+Turn-on 0.4 ns after SAMPLE in the wired redraw
+   SAMPLE reached the control devices through a NAND2, an inverter and a NOR2, and the gate pull-down
+   fought the top-plate switch while it released. SAMPLE now drives the control devices directly and
+   an inverter drives the pull-down below the cascode. Turn-on fell to 0.17 ns at tt but stays near
+   0.3 ns at ss. Open.
+
+Boost plate not recharged within the hold phase
+   A 4 um recharge PMOS against the 1.35 pF boost capacitor had a time constant of about 1.3 ns, so at
+   ss_hot the top plate began tracking 0.1 V below VDD and the boost depended on the previous sample.
+   At 24 um the settling error at tt fell from 1.25 to 0.68 mV and the gain error from 0.87 to 0.50
+   percent.
+
+Cascode drain-source above 1.5 V at the hold edge
+   The pull-down below the cascode emptied its source node faster than an 8 um cascode could carry the
+   gate charge, so 1.52 to 1.54 V appeared across it at ff_cold and ss_cold. A 16 um cascode in a
+   larger isolated well keeps the worst device at 1.43 V.
+
+Bottom plate held low into tracking
+   Releasing the bottom plate only once the switch gate had risen shorted INP to VSS through the
+   bottom-plate pull-down for about 100 ps, a 190 mV dip at tt. The release follows SAMPLE again.
+
+Switch bulk on its input
+   In an isolated well the switch lost its body effect, but the input step during hold coupled about
+   7 mV into the held node through the drain-to-well junction. The switch bulk is back at VSS.
+
+Injection compensation from the release node
+   Capacitors from each side's bottom-plate release node to the held node added charge timed with each
+   side's own gate fall rather than the sampling instant. Gain error rose to 6.5 percent and drift to
+   17.6 mV at ff_cold. Removed.
+
+Held input dragged by the per-tap preamp
+   The undegenerated per-tap pairs swing their drains by about 0.45 V with a 0.25 ns time constant,
+   and each held node sees fifteen gate-drain capacitances onto those drains. A full-scale step then
+   settled with a 0.29 ns tail, 14 mV short after 0.75 ns and 9.5 percent gain error at tt. A dummy
+   NMOS of half the input width from each held input to the opposite drain of its pair, with drain
+   and source joined, cancels the gate-drain charge and brings the error 0.75 ns after the step to
+   about 0.5 mV.
+
 Comparator
 ----------
 
@@ -76,6 +114,21 @@ STROBE late
 CONNECT lead set by two racing paths
    CONNECT and STROBE fell through separate paths, so the lead could vanish at a corner. The STROBE
    NAND3 now takes CONNECT as an input, so STROBE cannot fall before CONNECT.
+
+STROBE 0.46 ns behind CONNECT in the new phases
+   A nand3_1 drove an inv_16 directly, so both stages had slow edges into 44 fF. STROBE now comes from
+   the CONNECT driver's input through a nor2_2 into a buf_16 matched to CONNECT's, which keeps STROBE
+   98 to 241 ps after CONNECT by construction.
+
+STROBE narrower than the latch decision at ss
+   STROBE rose late and fell at the falling CLK edge, 0.77 ns wide at ss against a 0.8 ns decision.
+   Its fall is stretched by a buf_1 and an o21ai_1 to 0.98 ns, and CONNECT is cross-coupled to the
+   internal strobe node so that the latch-input short stays 91 to 221 ps.
+
+Setup slack of -0.08 ns at the CODE flip-flops at ss_hot
+   With CAPTURE taken from CK through a buf_2, STROBE at CK + 0.55 ns, a 0.8 ns latch decision and
+   about 0.65 ns of encoder at ss left no setup margin. CAPTURE now passes a dlygate4sd3_1, which gives
+   0.27 ns of setup at ss_hot and keeps 362 ps of hold at ff_cold.
 
 Benches and tools
 -----------------
