@@ -27,11 +27,11 @@ Vfactor0 factor0 0 {vdd}
 
 .control
 save v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) i(vdd)
-save v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xadc.xth.gate_p) v(xadc.xth.top_p) v(xadc.xth.bottom_p) v(xadc.xth.control_p) v(xadc.xth.series_p) v(xadc.xth.mid_p) v(xadc.xth.release_p) v(xadc.xth.stack_p) v(xadc.xth.gate_n) v(xadc.xth.top_n) v(xadc.xth.bottom_n) v(xadc.xth.control_n) v(xadc.xth.series_n) v(xadc.xth.mid_n) v(xadc.xth.release_n) v(xadc.xth.stack_n) v(xadc.xth.sample_n) v(xadc.xth.power_up)
+save v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xadc.xth.gate_p) v(xadc.xth.top_p) v(xadc.xth.bottom_p) v(xadc.xth.control_p) v(xadc.xth.series_p) v(xadc.xth.mid_p) v(xadc.xth.release_p) v(xadc.xth.stack_p) v(xadc.xth.gate_n) v(xadc.xth.top_n) v(xadc.xth.bottom_n) v(xadc.xth.control_n) v(xadc.xth.series_n) v(xadc.xth.mid_n) v(xadc.xth.release_n) v(xadc.xth.stack_n) v(xadc.xth.sample_n) v(xadc.xth.power_up) v(xadc.connect)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) i(vdd)
-wrdata th.dat v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xadc.xth.gate_p) v(xadc.xth.top_p) v(xadc.xth.bottom_p) v(xadc.xth.control_p) v(xadc.xth.series_p) v(xadc.xth.mid_p) v(xadc.xth.release_p) v(xadc.xth.stack_p) v(xadc.xth.gate_n) v(xadc.xth.top_n) v(xadc.xth.bottom_n) v(xadc.xth.control_n) v(xadc.xth.series_n) v(xadc.xth.mid_n) v(xadc.xth.release_n) v(xadc.xth.stack_n) v(xadc.xth.sample_n) v(xadc.xth.power_up)
+wrdata th.dat v(vdd) v(inp) v(inn) v(pd) v(xadc.holdp) v(xadc.holdn) v(xadc.sample) v(xadc.xth.gate_p) v(xadc.xth.top_p) v(xadc.xth.bottom_p) v(xadc.xth.control_p) v(xadc.xth.series_p) v(xadc.xth.mid_p) v(xadc.xth.release_p) v(xadc.xth.stack_p) v(xadc.xth.gate_n) v(xadc.xth.top_n) v(xadc.xth.bottom_n) v(xadc.xth.control_n) v(xadc.xth.series_n) v(xadc.xth.mid_n) v(xadc.xth.release_n) v(xadc.xth.stack_n) v(xadc.xth.sample_n) v(xadc.xth.power_up) v(xadc.connect)
 .endc
 .end

@@ -7,30 +7,37 @@ import numpy as np
 
 from adc_codes import BenchDataError, column, crossings, read_wrdata
 
-# the switch has opened this long after SAMPLE falls, and CONNECT falls this long before SAMPLE rises
-SWITCH_OPEN = 100e-12
-LATCH_HOLDS = 50e-12
+# the switches count as open once both gates are below this share of VDD
+GATE_OFF = 0.1
 
 
-def hold_drift(time, holdp, holdn, sample, vdd):
-    """Largest change of HOLDP - HOLDN from the switch opening to the latch inputs holding.
+def hold_drift(time, holdp, holdn, sample, gate_p, gate_n, connect, vdd):
+    """Largest change of HOLDP - HOLDN from both switches off to CONNECT falling.
 
-    Only hold phases shorter than the median spacing of SAMPLE falls count, so the long hold of
-    power-down and the wait after it stay out.
+    The charge of the gate edge is deposited by the time both gates are down, and counts as gain
+    error; after that only the preamps and leakage move the held nodes. CONNECT falling is where the
+    latch inputs hold. Hold phases longer than the median spacing of SAMPLE falls (power-down, the
+    wait after it) stay out.
     """
     falls = crossings(time, sample, vdd / 2, rising=False)
-    rises = crossings(time, sample, vdd / 2, rising=True)
     if len(falls) < 3:
         raise BenchDataError("fewer than three hold phases")
+    rises = crossings(time, sample, vdd / 2, rising=True)
+    connect_falls = crossings(time, connect, vdd / 2, rising=False)
+    gates_off = np.maximum(gate_p, gate_n) < GATE_OFF * vdd
     spacing = np.median(np.diff(falls))
     differential = holdp - holdn
     worst = 0.0
     phases = 0
     for start in falls:
         later = rises[rises > start]
-        if not len(later) or later[0] - start > spacing or later[0] - start <= SWITCH_OPEN + LATCH_HOLDS:
+        if not len(later) or later[0] - start > spacing:
             continue
-        before, after = np.interp([start + SWITCH_OPEN, later[0] - LATCH_HOLDS], time, differential)
+        off = np.nonzero(gates_off & (time > start) & (time < later[0]))[0]
+        held = connect_falls[(connect_falls > start) & (connect_falls < later[0])]
+        if not len(off) or not len(held) or time[off[0]] >= held[-1]:
+            continue
+        before, after = np.interp([time[off[0]], held[-1]], time, differential)
         worst = max(worst, abs(after - before))
         phases += 1
     if phases == 0:
@@ -43,8 +50,9 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "th.dat")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     data = read_wrdata(path)
-    drift, phases = hold_drift(data["time"], column(data, "v(xadc.holdp)"), column(data, "v(xadc.holdn)"),
-                               column(data, "v(xadc.sample)"), vdd)
+    names = ["v(xadc.holdp)", "v(xadc.holdn)", "v(xadc.sample)", "v(xadc.xth.gate_p)", "v(xadc.xth.gate_n)",
+             "v(xadc.connect)"]
+    drift, phases = hold_drift(data["time"], *(column(data, name) for name in names), vdd)
     print(f"drift_mv = {drift * 1e3:.4f}")
     print(f"hold_phases = {phases}")
 
