@@ -1,4 +1,4 @@
-track_hold: full-scale steps through 0.9 ns of tracking into fifteen active preamps
+track_hold: full-scale steps through 0.94 ns of tracking into fifteen active preamps
 
 .param supply={vdd}
 
@@ -11,8 +11,8 @@ vdriver VDRV 0 {supply}
 vpd pd_source 0 pwl(0 {supply} 0.5n {supply} 0.55n 0)
 rpd pd_source PD 100
 
-* SAMPLE from the kit inverters of clock_phases, high from 0.1 ns after each rising CLK edge to the falling one
-vsample sample_source 0 pulse(0 {supply} 2.005n 50p 50p 0.845n 2n)
+* SAMPLE as clock_phases makes it at tt, rising 0.27 ns after each rising CLK edge, 0.94 ns of tracking
+vsample sample_source 0 pulse(0 {supply} 2.21n 50p 50p 0.89n 2n)
 xsample_buffer sample_b sample_source VDRV VSS sg13g2_inv_4
 xsample_driver SAMPLE sample_b VDRV VSS sg13g2_inv_16
 csample SAMPLE VSS 40f
@@ -83,7 +83,7 @@ save v(sample) v(inp) v(inn) v(holdp) v(holdn) v(pd) v(vdd) v(xth.gate_p) v(xth.
 + v(xth.top_p) v(xth.bottom_p) v(xth.control_p) v(xth.series_p) v(xth.mid_p)
 + v(xth.top_n) v(xth.bottom_n) v(xth.control_n) v(xth.series_n) v(xth.mid_n)
 + v(xth.sample_n) v(xth.power_up) v(xth.release_p) v(xth.release_n) v(xth.stack_p) v(xth.stack_n)
-tran 2p 12.1n 0 10p
+tran 2p 12.3n 0 10p
 
 * device stress, read by th_stress.py from this record
 set wr_singlescale
@@ -96,30 +96,34 @@ wrdata th.dat v(vdd) v(inp) v(inn) v(holdp) v(holdn) v(sample) v(pd) v(xth.gate_
 define larger(first, second) (first + second + abs(first - second)) / 2
 define smaller(first, second) (first + second - abs(first - second)) / 2
 let half_supply = mean(v(vdd)) / 2
+let gate_off_level = mean(v(vdd)) / 10
 
-* held differential where CONNECT falls, 1.05 ns into each hold phase
+* held differential where CONNECT falls, 0.2 ns after the rising CLK edge that ends each hold phase
 let held = v(holdp) - v(holdn)
-meas tran minus_step find held at=6.05n
-meas tran minus_steady find held at=8.05n
-meas tran plus_step find held at=10.05n
-meas tran plus_final find held at=12.05n
+meas tran minus_step find held at=6.2n
+meas tran minus_steady find held at=8.2n
+meas tran plus_step find held at=10.2n
+meas tran plus_final find held at=12.2n
 let settle_err_mv = 1e3 * larger(abs(minus_step - minus_steady), abs(plus_step - plus_final))
 let gain_error_pct = 100 * abs((plus_final - minus_steady) / 0.4 - 1)
 print settle_err_mv gain_error_pct
 
-* drift from the switch opening, its gate down to its input, to where CONNECT falls
+* drift from both switch gates below a tenth of the supply to where CONNECT falls
+* the gate edge itself deposits the switch charge, which gain_error_pct covers, so the window opens after it
 let vgs_p = v(xth.gate_p) - v(inp)
 let vgs_n = v(xth.gate_n) - v(inn)
 let drift_mv = 0
 let turn_off_ps = 0
-foreach hold_start 5e-9 7e-9 9e-9 11e-9
-  let window_start = $hold_start - 0.1e-9
-  let stop = $hold_start + 1.05e-9
+foreach tick 4e-9 6e-9 8e-9 10e-9
+  let window_start = $tick + 1.1e-9
+  let stop = $tick + 2.2e-9
   meas tran sample_fall when v(sample)=$&half_supply fall=1 from=$&window_start to=$&stop
   meas tran open_p when vgs_p=0 fall=1 from=$&window_start to=$&stop
   meas tran open_n when vgs_n=0 fall=1 from=$&window_start to=$&stop
-  let start = larger(open_p, open_n)
-  let turn_off_ps = larger(turn_off_ps, 1e12 * (start - sample_fall))
+  let turn_off_ps = larger(turn_off_ps, 1e12 * (larger(open_p, open_n) - sample_fall))
+  meas tran low_p when v(xth.gate_p)=$&gate_off_level fall=1 from=$&window_start to=$&stop
+  meas tran low_n when v(xth.gate_n)=$&gate_off_level fall=1 from=$&window_start to=$&stop
+  let start = larger(low_p, low_n)
   meas tran drift_start find held at=$&start
   meas tran drift_high max held from=$&start to=$&stop
   meas tran drift_low min held from=$&start to=$&stop
@@ -131,10 +135,10 @@ print drift_mv turn_off_ps
 let turn_on_ps = 0
 let track_window_ps = 1e6
 foreach tick 4e-9 6e-9 8e-9 10e-9
-  let window_start = $tick - 0.2e-9
-  let final = $tick + 0.9e-9
+  let window_start = $tick
+  let final = $tick + 1.15e-9
   meas tran sample_rise when v(sample)=$&half_supply rise=1 from=$&window_start to=$&final
-  let window_end = $tick + 1.2e-9
+  let window_end = $tick + 1.5e-9
   meas tran sample_fall when v(sample)=$&half_supply fall=1 from=$&window_start to=$&window_end
   let track_window_ps = smaller(track_window_ps, 1e12 * (sample_fall - sample_rise))
   foreach side p n

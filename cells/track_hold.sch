@@ -109,6 +109,15 @@ N 700 740 700 800 {lab=VSS}
 N 700 710 730 710 {lab=VSS}
 C {devices/lab_pin.sym} 730 710 0 1 {name=l20 lab=VSS}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M_precharge_p l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+T {8u: lifts mid_p and the gate to VDD - Vth as SAMPLE rises, off in hold} 1000 300 0 0 0.2 0.2 {}
+N 980 0 980 370 {lab=VDD}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l67 lab=SAMPLE}
+N 980 400 1010 400 {lab=VSS}
+C {devices/lab_pin.sym} 1010 400 0 1 {name=l68 lab=VSS}
+N 980 430 980 520 {lab=mid_p}
+N 900 520 980 520 {lab=mid_p}
+
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 120 0 0 {name=M_sample_up_p l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
 T {release: low while tracking or while the gate is up} 1000 -60 0 0 0.2 0.2 {}
 N 1100 0 1100 90 {lab=VDD}
@@ -294,6 +303,14 @@ C {devices/lab_pin.sym} 660 1710 0 0 {name=l119 lab=PD}
 N 700 1740 700 1800 {lab=VSS}
 N 700 1710 730 1710 {lab=VSS}
 C {devices/lab_pin.sym} 730 1710 0 1 {name=l120 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=M_precharge_n l=0.13u w=8u ng=2 m=1 model="sg13_lv_nmos as=2.72p ad=1.36p ps=17.36u pd=8.68u" spiceprefix=X}
+N 980 1000 980 1370 {lab=VDD}
+C {devices/lab_pin.sym} 940 1400 0 0 {name=l167 lab=SAMPLE}
+N 980 1400 1010 1400 {lab=VSS}
+C {devices/lab_pin.sym} 1010 1400 0 1 {name=l168 lab=VSS}
+N 980 1430 980 1520 {lab=mid_n}
+N 900 1520 980 1520 {lab=mid_n}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1120 0 0 {name=M_sample_up_n l=0.13u w=1u ng=1 m=1 model="sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u" spiceprefix=X}
 N 1100 1000 1100 1090 {lab=VDD}
