@@ -1,5 +1,5 @@
-comparator array trim: offsets before trim, trim steps from static preamps, residual after trim
-.param vdd=1.2
+comparator array trim: offsets before trim, trim steps from static preamps, codes from decisions, residual after trim
+.param tedge=50p
 
 * supplies, the drivers have their own
 vdd vdd 0 {vdd}
@@ -19,11 +19,11 @@ ibias drive ibias 50u
 rbias drive ibias 1meg
 xbias vdd vss ibias pd nbias bias
 
-* one strobe
-vstrobe strobe_src 0 pulse(0 {vdd} 1.275n 50p 50p 0.65n 2n)
-vconnect connect_src 0 pulse({vdd} 0 1.925n 50p 50p 0.1n 2n)
-rstrobe strobe_src strobe 50
+* connected from the start, CONNECT falls at 0.3 ns and STROBE rises 50 ps later
+vconnect connect_src 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0)
+vstrobe strobe_src 0 pwl(0 0 0.35n 0 {0.35n+tedge} {vdd})
 rconnect connect_src connect 50
+rstrobe strobe_src strobe 50
 
 * comparators, each with its own input at its own threshold and its own trim pins
 vinp1 heldp1 0 0.662500
@@ -268,11 +268,11 @@ while step lt 9
     alter vinp$k = $&positive
     alter vinn$k = $&negative
   end
-  tran 10p 1.9n
+  tran 10p 1.3n
   let decision = zero
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    meas tran found find v(q$k) at=1.85n
+    meas tran found find v(q$k) at=1.25n
     let decision[j] = found
   end
   let up = decision gt const.half
@@ -351,8 +351,6 @@ end
 
 * threshold shift of every code, from -31 to +31, same code on all 15
 let code = -31
-let best_code = zero
-let best_error = zero + 1
 let step_largest = 0
 let previous = zero
 while code le 31
@@ -404,15 +402,59 @@ while code le 31
   if code eq 31
     let reach_up = shift
   end
-  let remaining = abs(offset + shift)
-  let better = remaining lt best_error
-  let best_error = better * remaining + (1 - better) * best_error
-  let best_code = better * code + (1 - better) * best_code
   let previous = shift
   let code = code + 1
 end
 
-* best code on every comparator, then the residual by bisection
+* codes by successive approximation on code + 32, every comparator from its own decisions;
+* the input sits half a mean step above the threshold, so the code whose threshold lies just
+* below it leaves at most half a step either side
+let mean_step = (reach_up + reach_down) / 62
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let j = $k - 1
+  let positive = 0.75 + (threshold[j] + mean_step[j] / 2) / 2
+  let negative = 0.75 - (threshold[j] + mean_step[j] / 2) / 2
+  alter vinp$k = $&positive
+  alter vinn$k = $&negative
+end
+let chosen = zero
+let weight = 32
+while weight ge 1
+  let trial = chosen + weight - 32
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let j = $k - 1
+    let magnitude = abs(trial[j])
+    let sign = trial[j] ge 0
+    let level5 = level * sign
+    let level4 = level * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
+    let level3 = level * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
+    let level2 = level * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
+    let level1 = level * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
+    let level0 = level * (magnitude - 2 * floor(magnitude / 2))
+    alter vtrim5c$k = $&level5
+    alter vtrim4c$k = $&level4
+    alter vtrim3c$k = $&level3
+    alter vtrim2c$k = $&level2
+    alter vtrim1c$k = $&level1
+    alter vtrim0c$k = $&level0
+  end
+  tran 10p 1.3n
+  let decision = zero
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let j = $k - 1
+    meas tran found find v(q$k) at=1.25n
+    let decision[j] = found
+  end
+  let up = decision gt const.half
+  let const.chosen = const.chosen + up * const.weight
+  setplot const
+  destroy all
+  let weight = weight / 2
+end
+let best_code = chosen - 32
+let best_code = best_code + (best_code lt -31)
+
+* residual at the chosen codes, by bisection
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let j = $k - 1
   let magnitude = abs(best_code[j])
@@ -442,11 +484,11 @@ while step lt 7
     alter vinp$k = $&positive
     alter vinn$k = $&negative
   end
-  tran 10p 1.9n
+  tran 10p 1.3n
   let decision = zero
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    meas tran found find v(q$k) at=1.85n
+    meas tran found find v(q$k) at=1.25n
     let decision[j] = found
   end
   let up = decision gt const.half
