@@ -159,7 +159,7 @@ def time_average(time, signal, start, stop):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: adc_codes.py convert|bubble|compressive|wakeup [DATAFILE]")
+        raise SystemExit("usage: adc_codes.py convert|common_mode|bubble|compressive|wakeup [DATAFILE]")
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[2] if len(argv) > 2 else os.path.join(folder, f"{mode}.dat")
@@ -176,6 +176,8 @@ def main(argv):
         supply = -column(data, "v(vdd)") * column(data, "i(vdd)")
         power = time_average(time, supply, time[-1] - 32 * period, time[-1])
         print(f"power_mw = {power * 1e3:.4f}")
+    elif mode == "common_mode":
+        print(f"code_errors = {convert_errors(rows, 16)}")
     elif mode == "bubble":
         # thresholds k and k + 1 are crossed around each input, so bubble correction gives code k - 1
         print(f"bubble_errors = {convert_errors(rows, 9, offset=-1)}")

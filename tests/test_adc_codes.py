@@ -183,6 +183,20 @@ def test_cli_convert_prints_figures(tmp_path):
     assert figures(result.stdout)["code_errors"] == 0
 
 
+def test_cli_common_mode_counts_sixteen_codes(tmp_path):
+    levels = [(n % 16 - 7.5) * 0.025 for n in range(20)]
+    result = run_cli(tmp_path, "common_mode", synthetic(levels))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["code_errors"] == 0
+
+    result = run_cli(tmp_path, "common_mode", synthetic(levels, wrong=(3, 9)))
+    assert figures(result.stdout)["code_errors"] == 2
+
+    # sixteen codes wanted, only twelve loaded
+    result = run_cli(tmp_path, "common_mode", synthetic(levels[:12] + [levels[11]] * 8, fire=[n < 12 for n in range(20)]))
+    assert figures(result.stdout)["code_errors"] == 4
+
+
 def test_missing_file_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     script = os.path.join(os.path.dirname(__file__), "..", "scripts", "adc_codes.py")

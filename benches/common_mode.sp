@@ -1,0 +1,36 @@
+flash_adc common-mode bench, uniform mode, every code centre with the input common mode moved
+.param fclk_mhz=500
+.param cm_mv=25
+.param per={1u/fclk_mhz}
+.param tedge=50p
+.param tclock=0
+.param trelease={1.7*per}
+.param tfirst={2*per}
+.param tstop={tfirst+48*per}
+.include benches/converter_fixture.spice
+
+* code centre n mod 16 at tick n, one LSB up each tick and a full-scale step at the wrap
+.func code(n) {n-16*floor(n/16)}
+.func level(n) {n < 0 ? -187.5m : (code(n)-7.5)*25m}
+.func tick(t) {floor((t-tfirst)/per)}
+.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
+
+Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
+Vfactor2 factor2 0 0
+Vfactor1 factor1 0 0
+Vfactor0 factor0 0 0
+
+* whole-converter runs relax reltol to the default and let idle stretches take 100 ps steps,
+* which halves the CPU time, because every code is decided at least 12.5 mV from a threshold
+.option reltol=1e-3
+.tran 25p {tstop} 0 100p
+
+.control
+save v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata common_mode.dat v(clk) v(vin) v(pd) v(code3) v(code2) v(code1) v(code0) v(valid)
+.endc
+.end
