@@ -13,9 +13,39 @@ figure names its bench and corner. No block is drawn yet.
 Operation
 ---------
 
-The macro samples on the falling CLK edge of each fired period and loads CODE and VALID on the
-falling edge one period later. VALID is high for one period with each new code, so in compressive mode
-the receiver takes CODE only where VALID is high.
+The macro samples on the falling CLK edge of each fired period. The comparators' latches regenerate
+in the track phase that follows, with their inputs isolated from the preamplifiers, and CAPTURE loads
+CODE and VALID on the second rising CLK edge after the sampling instant, 1.5 periods later. VALID is
+high for one period with each new code, so in compressive mode the receiver takes CODE only where
+VALID is high. An unfired tick leaves the latches, CODE and VALID's source flops as they were.
+
+.. list-table:: Comparator phases, from the schematic benches ``clock_phases`` and ``encoder``
+   :header-rows: 1
+
+   * - Event, after the CLK edge named
+     - tt
+     - ss (1.08 V)
+   * - CONNECT falls, latch inputs hold (rising edge)
+     - 0.20 ns
+     - 0.32 ns
+   * - SAMPLE rises, tracking starts (rising edge)
+     - 0.27 ns
+     - 0.45 ns
+   * - STROBE rises, latch regenerates (rising edge, fired ticks only)
+     - 0.35 ns
+     - 0.56 ns
+   * - SAMPLE falls, sampling instant (falling edge)
+     - 0.28 ns
+     - 0.45 ns
+   * - STROBE falls (falling edge)
+     - 0.38 ns
+     - 0.60 ns
+   * - CONNECT rises, latch inputs follow the preamplifier (falling edge)
+     - 0.52 ns
+     - 0.82 ns
+   * - CAPTURE rises (rising edge)
+     - 0.51 ns
+     - 0.79 ns
 
 The track-and-hold tracks whenever it does not hold. Each comparator compares the held input with its
 own tap pair of the reference ladder, and its preamplifier loads carry a 6-bit trim (sign and 31 steps).

@@ -81,7 +81,8 @@ in `signoff/pending`, which `make test` prints.
 | CODE3..CODE0 | output | binary code, 0 for the most negative input |
 | VALID | output | high in each period whose CODE is a new sample |
 
-CODE and VALID are loaded one clock period after the sampling instant, on the falling CLK edge.
+CODE and VALID are loaded on the rising CLK edge 1.5 periods after the sampling instant, which is the
+falling CLK edge of a fired period.
 
 ## Running it
 
