@@ -168,8 +168,18 @@ C {devices/lab_pin.sym} 1480 450 0 1 {name=l35 lab=VSS}
 N 1450 480 1450 520 {lab=INP}
 N 1350 520 1450 520 {lab=INP}
 N 1450 420 1450 390 {lab=HOLDP}
-N 1450 390 1600 390 {lab=HOLDP}
+N 1450 390 1530 390 {lab=HOLDP}
+N 1530 390 1560 390 {lab=HOLDP}
+N 1560 390 1600 390 {lab=HOLDP}
 C {devices/lab_pin.sym} 1600 390 0 1 {name=l36 lab=HOLDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1510 330 0 0 {name=M_dummy_p l=0.13u w=32u ng=4 m=1 model="sg13_lv_pmos as=8.16p ad=5.44p ps=50.04u pd=33.36u" spiceprefix=X}
+T {32u: its holes, freed as sample_n rises, return the switch charge; more at high input, as the switch loses more there} 1620 300 0 0 0.2 0.2 {}
+N 1530 360 1530 390 {lab=HOLDP}
+N 1530 300 1560 300 {lab=HOLDP}
+N 1560 300 1560 390 {lab=HOLDP}
+C {devices/lab_pin.sym} 1490 330 0 0 {name=l77 lab=sample_n}
+N 1530 330 1545 330 {lab=VDD}
+C {devices/lab_pin.sym} 1545 330 0 1 {name=l78 lab=VDD}
 
 C {devices/capa.sym} 1000 700 0 0 {name=c_gate_p m=1 value=6f device="wire"}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l37 lab=gate_p}
@@ -356,8 +366,17 @@ C {devices/lab_pin.sym} 1480 1450 0 1 {name=l135 lab=VSS}
 N 1450 1480 1450 1520 {lab=INN}
 N 1350 1520 1450 1520 {lab=INN}
 N 1450 1420 1450 1390 {lab=HOLDN}
-N 1450 1390 1600 1390 {lab=HOLDN}
+N 1450 1390 1530 1390 {lab=HOLDN}
+N 1530 1390 1560 1390 {lab=HOLDN}
+N 1560 1390 1600 1390 {lab=HOLDN}
 C {devices/lab_pin.sym} 1600 1390 0 1 {name=l136 lab=HOLDN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1510 1330 0 0 {name=M_dummy_n l=0.13u w=32u ng=4 m=1 model="sg13_lv_pmos as=8.16p ad=5.44p ps=50.04u pd=33.36u" spiceprefix=X}
+N 1530 1360 1530 1390 {lab=HOLDN}
+N 1530 1300 1560 1300 {lab=HOLDN}
+N 1560 1300 1560 1390 {lab=HOLDN}
+C {devices/lab_pin.sym} 1490 1330 0 0 {name=l177 lab=sample_n}
+N 1530 1330 1545 1330 {lab=VDD}
+C {devices/lab_pin.sym} 1545 1330 0 1 {name=l178 lab=VDD}
 
 C {devices/capa.sym} 1000 1700 0 0 {name=c_gate_n m=1 value=6f device="wire"}
 C {devices/lab_pin.sym} 1000 1670 0 1 {name=l137 lab=gate_n}
