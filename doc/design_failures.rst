@@ -70,6 +70,23 @@ Held input dragged by the per-tap preamp
    and source joined, cancels the gate-drain charge and brings the error 0.75 ns after the step to
    about 0.5 mV.
 
+Top-plate drain at the hold edge
+   A PMOS from the top plate to the control node, gated by the switch gate, conducts only once the
+   gate is a threshold below the top plate, and by then the top plate has followed the gate down.
+   The gain error stayed at 3.5 percent at tt. A cascoded and kicked control node opened the top
+   switch early and brought the tt gain error to 1.1 percent, but put 1.64 V across the top switch at
+   ff_cold and slowed turn-on by 40 to 80 ps. Both were dropped.
+
+Common-mode step from the switch's own channel charge
+   With the top plate cut off the held nodes still dropped about 70 mV at the hold edge, because the
+   gate falls about 0.7 V while the 30 um switch still conducts. The held nodes' capacitance depends on
+   the input (a pair whose held-input device carries the tail bootstraps its gate capacitance), so
+   the common-mode step becomes a differential one, which is the gain error and most of the drift.
+   PMOS dummies of 32 um on the held nodes, driven from the inverted SAMPLE, return charge that grows
+   with the input. The gain error at ff_cold fell from 6.1 to 2.1 percent, but the dummies' charge
+   follows the PMOS threshold and the switch's follows the boosted NMOS, so one width does not suit
+   every corner, and the dummies add load on the inverted SAMPLE, which raised the ss settling error.
+
 Comparator
 ----------
 
