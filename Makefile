@@ -12,7 +12,7 @@ STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-all: netlist sampler
+all: netlist sampler layout
 
 netlist: $(NETLISTS)
 
@@ -25,6 +25,24 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 .PHONY: all netlist sampler
+
+# comparator slice drawn in Magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+
+layout: build/layout/comparator.gds
+
+# Magic writes rppd without its EXTBlock layer, so the GDS gets it from a KLayout pass
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/comparator.gds
+
+doc/slice_layout.png: build/layout/comparator.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py $< $@
+
+.PHONY: layout
 
 # sampler synthesised into kit cells
 STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -47,7 +65,7 @@ build/sampler/sampler.spice: build/sampler/sampler.json scripts/json_to_spice.py
 
 # checks
 deps:
-	$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -55,10 +73,18 @@ pytest: deps
 convert: deps all
 	$(SIGNOFF) sim signoff/adc.toml convert --corner tt
 
-test: deps all pytest
-	$(SIGNOFF) run signoff/adc.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# every configuration in signoff/, the slice's first so the converter runs see its layout built
+CONFIGS := signoff/slice.toml signoff/adc.toml
 
-.PHONY: deps pytest convert test
+test: deps all pytest
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	  echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# crossings of the specification's ranges beyond the sign-off corners, outside CI
+crossings: deps all
+	$(SIGNOFF) run crossings/adc_crossings.toml --out build/signoff/crossings
+
+.PHONY: deps pytest convert test crossings
 
 # synthesised sampler in ngspice at tt, about 12 minutes
 build/sampler/tt/run.log: benches/sampler_netlist.sp build/sampler/sampler.spice

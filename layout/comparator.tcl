@@ -1,0 +1,893 @@
+# comparator slice for the flash_adc array, drawn with the kit's device generators
+# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl
+
+# sizes: total width, length and fingers of each device of the schematics
+set size(input)    {24.0 0.2 4}
+set size(tail)     {10.0 0.4 2}
+
+# each input device is drawn as the four units of a common-centroid quad
+set unit_fingers [expr {[lindex $size(input) 2] / 4}]
+lassign $size(input) w l nf
+set size(unit) [list [expr {$w / 4.0}] $l $unit_fingers]
+set size(dummy) [list [expr {$w / $nf}] $l 1]
+
+set size(mna)  {12.0 0.2 2}
+set size(fixed) {1.0 13.5}
+
+# trim branches: rppd of width w and length l from VDD, each in series with its PMOS switch
+# size(rbit) is the length of bit 4 and doubles toward bit 0; drawn as straight segments in series
+set trim_bits 5
+set size(rbit) {0.5 28.0}
+set trim_segment 14.0
+set size(sw4)  {4.0 0.13 1}
+set size(sw3)  {2.0 0.13 1}
+set size(sw2)  {1.0 0.13 1}
+set size(sw1)  {0.5 0.13 1}
+set size(sw0)  {0.3 0.13 1}
+set size(invn) {0.3 0.13 1}
+set size(invp) {0.5 0.13 1}
+set size(nandn) {1.0 0.13 2}
+set size(nandp) {0.3 0.13 1}
+set column_pitch 1.2
+set size(segment) [list [lindex $size(rbit) 0] $trim_segment]
+
+set size(mci1) {1.0 0.13 1}
+set size(mci2) {2.0 0.13 1}
+set size(msi1) {4.0 0.13 1}
+set size(msi2) {6.0 0.13 1}
+set size(msw)  {2.0 0.13 1}
+set size(meq)  {3.0 0.13 1}
+set size(mt1)  {2.0 0.13 1}
+set size(m1)   {10.0 0.4 2}
+set size(mpr)  {2.0 0.13 1}
+set size(mt2)  {40.0 0.13 4}
+set size(mcp)  {10.0 0.18 1}
+set size(mcn)  {4.0 0.3 1}
+set size(m2)   {6.0 0.2 1}
+
+set size(srp)  {1.12 0.13 1}
+set size(srn)  {0.74 0.13 1}
+
+# fingers wider than this are split further, to keep the rows low
+set max_finger 6.0
+
+# slice frame
+set height 32.0
+set rail 0.8
+
+# geometry helpers, um
+proc fmt {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [fmt [expr {min($x0,$x1)}]] [fmt [expr {min($y0,$y1)}]] [fmt [expr {max($x0,$x1)}]] [fmt [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+# columns are kept per net, so that two nets never share one
+set vertical {}
+proc note_vertical {net x y0 y1} {
+    global vertical
+    lappend vertical [list $net $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}]]
+}
+
+proc check_verticals {} {
+    global vertical
+    set bad 0
+    set n [llength $vertical]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $vertical $i] na xa a0 a1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $vertical $j] nb xb b0 b1
+            if {$na eq $nb} continue
+            if {[string match m4:* $na] != [string match m4:* $nb]} continue
+            if {abs($xa - $xb) < 0.42 && $a0 < $b1 + 0.42 && $b0 < $a1 + 0.42} {
+                puts "collision: $na at $xa ($a0..$a1) and $nb at $xb ($b0..$b1)"
+                incr bad
+            }
+        }
+    }
+    return $bad
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal1 up to metal4 at one point; magic stacks no via2 on a via1, so the via2 sits beside it
+proc stack {x y} {
+    via1 $x $y
+    set up [expr {$y + 0.4}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$up + 0.2}]
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$up + 0.15}]
+    via2 $x $up
+    via3 $x $y
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$up + 0.2}]
+}
+
+# column from a via1 to a track: metal2 from rows with their gates above, metal4 from rows
+# with their gates below, so that the two rows facing one channel never compete for a column
+proc drop {net x y track {layer metal2}} {
+    global trackx tracky tracklayer
+    set ty $tracky($track)
+    via1 $x $y
+    if {$layer eq "metal2"} {
+        if {$tracklayer($track) ne "metal3"} {error "no metal2 column reaches track $track"}
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        via2 $x $ty
+        note_vertical $net $x $y $ty
+    } else {
+        stack $x $y
+        rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        onto $x $track
+        note_vertical m4:$net $x $y $ty
+    }
+    lappend trackx($track) $x
+}
+
+# device placement
+# side t: gate contacts above the diffusion, whose bottom edge is at y
+# side b: gate contacts below the diffusion, whose top edge is at y
+set gencache [dict create]
+proc fingers {sizename} {
+    global size max_finger
+    lassign $size($sizename) w l nf
+    if {$w / $nf > $max_finger + 1e-9} {
+        set nf [expr {int(ceil($w / $max_finger - 1e-9))}]
+    }
+    return [list $w $l $nf]
+}
+
+proc mos {name type sizename x y side {joined 1}} {
+    global dev gencache
+    lassign [fingers $sizename] w l nf
+    set fw [expr {$w / $nf}]
+    set key [list $type $fw $l $nf $side $joined]
+    if {![dict exists $gencache $key]} {
+        box 0 0 0 0
+        if {$side eq "t"} {set tc 1; set bc 0} else {set tc 0; set bc 1}
+        magic::gencell sg13g2::$type gen_tmp w [fmt $fw] l $l nf $nf guard 0 topc $tc botc $bc \
+            conn_gates $joined viasrc 0 viadrn 0 viagate 0
+        select cell gen_tmp
+        dict set gencache $key [instance list celldef gen_tmp]
+        delete
+    }
+    set pitch [expr {$l + 0.38}]
+    if {$side eq "t"} {
+        set d0 $y
+        set oy [expr {$y + $fw / 2.0 + 0.095}]
+    } else {
+        set d0 [expr {$y - $fw}]
+        set oy [expr {$y - $fw / 2.0 - 0.095}]
+    }
+    set d1 [expr {$d0 + $fw}]
+    box 0 0 0 0
+    getcell [dict get $gencache $key] child 0 0 parent [fmt $x] [fmt $oy]
+    identify $name
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $pitch}]
+    }
+    set dev($name,strips) $strips
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set dev($name,gates) $gates
+    set dev($name,d0) $d0
+    set dev($name,d1) $d1
+    set dev($name,side) $side
+    if {$side eq "t"} {
+        set dev($name,gy) [expr {$d1 + 0.22}]
+    } else {
+        set dev($name,gy) [expr {$d0 - 0.22}]
+    }
+}
+
+# width of a device's diffusion, to place rows edge to edge
+proc span {sizename} {
+    lassign [fingers $sizename] w l nf
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+
+# devices drawn as mirror images of a partner; with an odd number of fingers their d and s swap sides
+set mirrored {mswn meqn mcnn m2n mprp mcpn m1n mbn1 mbn2 mbp1 mbp2
+    ma1b ma2b ma1d ma2d mb1b mb2b mb1d mb2d}
+
+# strips of one terminal: d on even strips, s on odd ones
+proc strips_of {name term} {
+    global dev mirrored
+    if {[lsearch -exact $mirrored $name] >= 0 && [llength $dev($name,strips)] % 2 == 0} {
+        set term [expr {$term eq "d" ? "s" : "d"}]
+    }
+    set result {}
+    set i 0
+    foreach sx $dev($name,strips) {
+        if {($term eq "d" && $i % 2 == 0) || ($term eq "s" && $i % 2 == 1)} {lappend result $sx}
+        incr i
+    }
+    return $result
+}
+
+# a terminal's strips in metal1 straight to a rail edge at ry
+proc torail {name term ry} {
+    global dev
+    foreach sx [strips_of $name $term] {
+        if {$dev($name,side) eq "t"} {
+            rect metal1 [expr {$sx - 0.13}] $ry [expr {$sx + 0.13}] [expr {$dev($name,d0) + 0.2}]
+        } else {
+            rect metal1 [expr {$sx - 0.13}] [expr {$dev($name,d1) - 0.2}] [expr {$sx + 0.13}] $ry
+        }
+    }
+}
+
+# a terminal's strips up or down to a track, through a via1 at the gate end of each strip
+proc hook {name term net track} {
+    global dev
+    foreach sx [strips_of $name $term] {
+        # the strip's metal1 grows toward the rail, away from the gates, for the minimum area
+        if {$dev($name,side) eq "t"} {
+            set vy [expr {$dev($name,d1) - 0.22}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$vy - 0.25}] [expr {$sx + 0.13}] [expr {$vy + 0.15}]
+        } else {
+            set vy [expr {$dev($name,d0) + 0.22}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$vy - 0.15}] [expr {$sx + 0.13}] [expr {$vy + 0.25}]
+        }
+        drop $net $sx $vy $track [expr {$dev($name,side) eq "t" ? "metal2" : "metal4"}]
+    }
+}
+
+# the gate bar, extended to the left (l) or right (r) of the device, to a track
+proc ghook {name net track {where l}} {
+    global dev
+    set gy $dev($name,gy)
+    set first [lindex $dev($name,strips) 0]
+    set last [lindex $dev($name,strips) end]
+    if {$where eq "l"} {
+        set vx [expr {$first - 0.55}]
+        rect metal1 [expr {$vx - 0.1}] [expr {$gy - 0.08}] [expr {$first + 0.2}] [expr {$gy + 0.08}]
+    } else {
+        set vx [expr {$last + 0.55}]
+        rect metal1 [expr {$last - 0.2}] [expr {$gy - 0.08}] [expr {$vx + 0.1}] [expr {$gy + 0.08}]
+    }
+    if {$dev($name,side) eq "t"} {
+        set vy [expr {$gy + 0.07}]
+    } else {
+        set vy [expr {$gy - 0.07}]
+    }
+    drop $net $vx $vy $track [expr {$dev($name,side) eq "t" ? "metal2" : "metal4"}]
+}
+
+# tracks: one height per net, kept for the whole slice, on metal3 or, for long low-capacitance runs, metal5
+proc track {name y {layer metal3}} {
+    global tracky trackx tracklayer
+    set tracklayer($name) $layer
+    if {[info exists tracky($name)] && abs($tracky($name) - $y) > 1e-6} {
+        error "track $name asked at two heights"
+    }
+    set tracky($name) $y
+    if {![info exists trackx($name)]} {set trackx($name) {}}
+}
+
+proc tracks {names y0 step} {
+    set y $y0
+    foreach name $names {
+        track $name $y
+        set y [expr {$y + $step}]
+    }
+}
+
+# a metal4 column's via onto a track
+proc onto {x name} {
+    global tracky tracklayer
+    if {$tracklayer($name) eq "metal5"} {
+        via4 $x $tracky($name)
+    } else {
+        via3 $x $tracky($name)
+    }
+}
+
+# the two tracks of a differential pair run equally far
+set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN OUTP OUTN p.DN p.DP p.INP p.INN p.REFP p.REFN p.SA p.SB}
+
+proc finish_tracks {} {
+    global tracky trackx tracklayer pairs
+    foreach {a b} $pairs {
+        if {[info exists trackx($a)] && [info exists trackx($b)]} {
+            set both [concat $trackx($a) $trackx($b)]
+            set trackx($a) $both
+            set trackx($b) $both
+        }
+    }
+    set spans {}
+    foreach t [array names tracky] {
+        set xs $trackx($t)
+        if {[llength $xs] == 0} continue
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.4)}]
+        rect $tracklayer($t) [expr {$lo - 0.15}] [expr {$tracky($t) - 0.15}] [expr {$hi + 0.15}] [expr {$tracky($t) + 0.15}]
+        lappend spans [list $t $tracky($t) $lo $hi]
+    }
+    set bad 0
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a na ya la ha
+            lassign $b nb yb lb hb
+            if {[string compare $na $nb] >= 0} continue
+            if {$tracklayer($na) ne $tracklayer($nb)} continue
+            if {abs($ya - $yb) < 0.51 && $la < $hb + 0.51 && $lb < $ha + 0.51} {
+                puts "warning: tracks $na and $nb overlap"
+                incr bad
+            }
+        }
+    }
+    return $bad
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box [fmt $x0] [fmt $y0] [fmt $x1] [fmt $y1]
+    label $name c $layer
+    port make
+}
+
+# rows: NMOS diffusions stand on yn, PMOS diffusions hang from yp
+set yn [expr {$rail + 0.7}]
+set yp [expr {$height - $rail - 0.7}]
+set gap 1.3
+
+# place a row left to right from x; each entry is name type size
+proc row {x y side entries} {
+    global gap
+    foreach entry $entries {
+        lassign $entry name type sizename joined
+        if {$joined eq ""} {set joined 1}
+        set w [span $sizename]
+        mos $name $type $sizename [expr {$x + $w / 2.0}] $y $side $joined
+        set x [expr {$x + $w + $gap}]
+    }
+    return $x
+}
+
+# input pairs: two common-centroid quads with dummies at the row ends, tails outside them
+# pair a compares INP with REFP, pair b INN with REFN, and their drains cross onto DN and DP
+proc inputs {x} {
+    global yn rail size gap
+    lassign $size(unit) w l nf
+    set fw [expr {$w / $nf}]
+    set y2 [expr {$yn + 2 * $fw + 6.65}]
+
+    set x [row $x $yn t {{mta0 sg13_lv_nmos tail} {mtb0 sg13_lv_nmos tail}}]
+    set xq $x
+    set x [row $x $yn t {
+        {xa1 sg13_lv_nmos dummy} {ma1a sg13_lv_nmos unit} {ma2a sg13_lv_nmos unit} {ma2b sg13_lv_nmos unit} {ma1b sg13_lv_nmos unit} {xa2 sg13_lv_nmos dummy}
+        {xb1 sg13_lv_nmos dummy} {mb1a sg13_lv_nmos unit} {mb2a sg13_lv_nmos unit} {mb2b sg13_lv_nmos unit} {mb1b sg13_lv_nmos unit} {xb2 sg13_lv_nmos dummy}}]
+    row [expr {$xq - [span mna] - $gap}] $y2 b {{mna sg13_lv_nmos mna}}
+    row $xq $y2 b {
+        {xa3 sg13_lv_nmos dummy} {ma2c sg13_lv_nmos unit} {ma1c sg13_lv_nmos unit} {ma1d sg13_lv_nmos unit} {ma2d sg13_lv_nmos unit} {xa4 sg13_lv_nmos dummy}
+        {xb3 sg13_lv_nmos dummy} {mb2c sg13_lv_nmos unit} {mb1c sg13_lv_nmos unit} {mb1d sg13_lv_nmos unit} {mb2d sg13_lv_nmos unit} {xb4 sg13_lv_nmos dummy}
+        {mnb sg13_lv_nmos mna}}
+    set x [row $x $yn t {{mtb1 sg13_lv_nmos tail} {mta1 sg13_lv_nmos tail}}]
+
+    # gate capacitors from each input to the opposite output
+    foreach {name gate drain} {mna INP DP mnb INN DN} {
+        hook $name d OUT$drain p.$drain
+        hook $name s OUT$drain p.$drain
+        ghook $name $gate p.$gate [expr {$name eq "mna" ? "l" : "r"}]
+    }
+    foreach name {mta0 mta1} {
+        torail $name s $rail
+        hook $name d SA p.SA
+        ghook $name NBIAS p.NBIAS
+    }
+    foreach name {mtb0 mtb1} {
+        torail $name s $rail
+        hook $name d SB p.SB
+        ghook $name NBIAS p.NBIAS r
+    }
+    foreach {pair first second gfirst gsecond dfirst dsecond} {a 1 2 INP REFP DN DP b 1 2 INN REFN DP DN} {
+        set source [string toupper S$pair]
+        foreach unit {a b c d} {
+            set side [expr {$unit eq "a" || $unit eq "c" ? "l" : "r"}]
+            hook m$pair$first$unit d $dfirst p.$dfirst
+            hook m$pair$first$unit s $source p.$source
+            ghook m$pair$first$unit $gfirst p.$gfirst $side
+            hook m$pair$second$unit d $dsecond p.$dsecond
+            hook m$pair$second$unit s $source p.$source
+            ghook m$pair$second$unit $gsecond p.$gsecond $side
+        }
+        foreach dummy {1 2} {
+            torail x$pair$dummy d $rail
+            torail x$pair$dummy s $rail
+            ghook x$pair$dummy VSS p.VSS [expr {$dummy == 1 ? "l" : "r"}]
+        }
+        foreach dummy {3 4} {
+            hook x$pair$dummy d VSS p.VSS
+            hook x$pair$dummy s VSS p.VSS
+            ghook x$pair$dummy VSS p.VSS [expr {$dummy == 3 ? "l" : "r"}]
+        }
+    }
+    return $x
+}
+
+# latch, mirrored about its own vertical centre line
+proc latch {x} {
+    global yn yp rail height gap dev tracky trackx
+    # each pair between two VSS shields, so that both halves see the same neighbours
+    tracks {TAIL1 STROBE CONNECT l.VSS1 GATEP GATEN l.VSS2 DRAINN DRAINP l.VSS3 LATP LATN l.VSS4
+        STROBEB CONNECTB TAIL2 l.VSS5 PREP l.VSS6 PREN l.VSS7} 7.8 0.55
+    set xs [expr {$x - 1.0}]
+    drop VSS $xs [expr {$rail - 0.2}] l.VSS7
+    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5 l.VSS6} {
+        via2 $xs $tracky($shield)
+        lappend trackx($shield) $xs
+    }
+
+    set xn [row $x $yn t {{mci1 sg13_lv_nmos mci1} {msi1 sg13_lv_nmos msi1}}]
+    set xp [row $x $yp b {{mci2 sg13_lv_pmos mci2} {msi2 sg13_lv_pmos msi2}}]
+    set left [expr {max($xn, $xp) + 0.5}]
+
+    # the wider half sets the axis
+    set nhalf [expr {[span m2] + [span mcn] + [span meq] + [span m1] + 4 * $gap}]
+    set phalf [expr {[span mpr] + [span mcp] + [span msw] + 3 * $gap}]
+    set half [expr {max($nhalf + [span mt1] / 2.0, $phalf + [span mt2] / 2.0) + $gap}]
+    set axis [expr {$left + $half}]
+
+    mos mt1 sg13_lv_nmos mt1 $axis $yn t
+    mos mt2 sg13_lv_pmos mt2 $axis $yp b
+    set xr [expr {$axis + [span mt1] / 2.0 + $gap}]
+    row $xr $yn t {{m1n sg13_lv_nmos m1} {meqn sg13_lv_nmos meq} {mcnn sg13_lv_nmos mcn} {m2n sg13_lv_nmos m2}}
+    set xr [expr {$axis + [span mt2] / 2.0 + $gap}]
+    row $xr $yp b {{mswn sg13_lv_pmos msw} {mcpn sg13_lv_pmos mcp} {mprp sg13_lv_pmos mpr}}
+    set xl [expr {$axis - [span mt1] / 2.0 - $gap}]
+    foreach {name sizename} {m1p m1 meqp meq mcnp mcn m2p m2} {
+        set w [span $sizename]
+        mos $name sg13_lv_nmos $sizename [expr {$xl - $w / 2.0}] $yn t
+        set xl [expr {$xl - $w - $gap}]
+    }
+    set xl [expr {$axis - [span mt2] / 2.0 - $gap}]
+    foreach {name sizename} {mswp msw mcpp mcp mprn mpr} {
+        set w [span $sizename]
+        mos $name sg13_lv_pmos $sizename [expr {$xl - $w / 2.0}] $yp b
+        set xl [expr {$xl - $w - $gap}]
+    }
+
+    # inverters for CONNECTB and STROBEB
+    torail mci1 s $rail
+    hook mci1 d CONNECTB CONNECTB
+    ghook mci1 CONNECT CONNECT
+    torail mci2 s [expr {$height - $rail}]
+    hook mci2 d CONNECTB CONNECTB
+    ghook mci2 CONNECT CONNECT
+    torail msi1 s $rail
+    hook msi1 d STROBEB STROBEB
+    ghook msi1 STROBE STROBE
+    torail msi2 s [expr {$height - $rail}]
+    hook msi2 d STROBEB STROBEB
+    ghook msi2 STROBE STROBE
+
+    # input switches and the input short
+    hook mswp d GATEP GATEP
+    hook mswp s PREP PREP
+    ghook mswp CONNECTB CONNECTB l
+    hook mswn d GATEN GATEN
+    hook mswn s PREN PREN
+    ghook mswn CONNECTB CONNECTB r
+    hook meqp d GATEP GATEP
+    hook meqp s GATEN GATEN
+    ghook meqp LATP LATP l
+    hook meqn d GATEN GATEN
+    hook meqn s GATEP GATEP
+    ghook meqn LATN LATN r
+
+    # first stage
+    torail mt1 s $rail
+    hook mt1 d TAIL1 TAIL1
+    ghook mt1 STROBE STROBE l
+    hook m1p d DRAINN DRAINN
+    hook m1p s TAIL1 TAIL1
+    ghook m1p GATEP GATEP l
+    hook m1n d DRAINP DRAINP
+    hook m1n s TAIL1 TAIL1
+    ghook m1n GATEN GATEN r
+    torail mprn d [expr {$height - $rail}]
+    hook mprn s DRAINN DRAINN
+    ghook mprn STROBE STROBE l
+    torail mprp d [expr {$height - $rail}]
+    hook mprp s DRAINP DRAINP
+    ghook mprp STROBE STROBE r
+
+    # second stage
+    torail mt2 s [expr {$height - $rail}]
+    hook mt2 d TAIL2 TAIL2
+    ghook mt2 STROBEB STROBEB l
+    hook mcpp d TAIL2 TAIL2
+    hook mcpp s LATP LATP
+    ghook mcpp LATN LATN l
+    hook mcpn d TAIL2 TAIL2
+    hook mcpn s LATN LATN
+    ghook mcpn LATP LATP r
+    torail mcnp s $rail
+    hook mcnp d LATP LATP
+    ghook mcnp LATN LATN l
+    torail mcnn s $rail
+    hook mcnn d LATN LATN
+    ghook mcnn LATP LATP r
+    torail m2p s $rail
+    hook m2p d LATP LATP
+    ghook m2p DRAINN DRAINN l
+    torail m2n s $rail
+    hook m2n d LATN LATN
+    ghook m2n DRAINP DRAINP r
+
+    # the shields run the whole width
+    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5 l.VSS6 l.VSS7} {
+        lappend trackx($shield) [expr {$axis + $half - 0.5}]
+    }
+    return [expr {$axis + $half}]
+}
+
+# NOR SR latch, SET from LATP and RESET from LATN
+proc sr_latch {x} {
+    global yn yp rail height
+    tracks {QX QBX Q QB} 7.8 0.6
+    set xn [row $x $yn t {{mqn1 sg13_lv_nmos srn} {mqn2 sg13_lv_nmos srn} {mbn2 sg13_lv_nmos srn} {mbn1 sg13_lv_nmos srn}}]
+    set xp [row $x $yp b {{mqp1 sg13_lv_pmos srp} {mqp2 sg13_lv_pmos srp} {mbp2 sg13_lv_pmos srp} {mbp1 sg13_lv_pmos srp}}]
+
+    torail mqp1 s [expr {$height - $rail}]
+    hook mqp1 d QX QX
+    ghook mqp1 LATN LATN l
+    hook mqp2 s QX QX
+    hook mqp2 d Q Q
+    ghook mqp2 QB QB l
+    torail mbp1 s [expr {$height - $rail}]
+    hook mbp1 d QBX QBX
+    ghook mbp1 LATP LATP r
+    hook mbp2 s QBX QBX
+    hook mbp2 d QB QB
+    ghook mbp2 Q Q r
+    torail mqn1 s $rail
+    hook mqn1 d Q Q
+    ghook mqn1 LATN LATN l
+    torail mqn2 s $rail
+    hook mqn2 d Q Q
+    ghook mqn2 QB QB l
+    torail mbn1 s $rail
+    hook mbn1 d QB QB
+    ghook mbn1 LATP LATP r
+    torail mbn2 s $rail
+    hook mbn2 d QB QB
+    ghook mbn2 Q Q r
+    return [expr {max($xn, $xp)}]
+}
+
+# resistor from the kit's generator, centred at x yc
+proc res {name type sizename x yc} {
+    global size gencache
+    lassign $size($sizename) w l
+    set key [list $type $w $l]
+    if {![dict exists $gencache $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$type gen_tmp w $w l $l bar 0 guard 0
+        select cell gen_tmp
+        dict set gencache $key [instance list celldef gen_tmp]
+        delete
+    }
+    box 0 0 0 0
+    getcell [dict get $gencache $key] child 0 0 parent [fmt $x] [fmt $yc]
+    identify $name
+}
+
+# centre of a resistor's contact heads from its body centre
+proc head {type sizename} {
+    global size
+    set l [lindex $size($sizename) 1]
+    return [expr {$l / 2.0 + ($type eq "rppd" ? 0.24 : 0.2)}]
+}
+
+# the gate of one finger of a stack, straight up to a track
+proc gate_up {name i net trk} {
+    global dev
+    set gx [lindex $dev($name,gates) $i]
+    set gy $dev($name,gy)
+    rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.13}] [expr {$gy + 0.35}]
+    drop $net $gx [expr {$gy + 0.15}] $trk
+}
+
+# the last strip of a stack, out to its right and up to a track
+proc stack_out {name net trk} {
+    global dev
+    set sx [lindex $dev($name,strips) end]
+    set ym [expr {($dev($name,d0) + $dev($name,d1)) / 2.0}]
+    rect metal1 [expr {$sx - 0.13}] [expr {$ym - 0.1}] [expr {$sx + 0.66}] [expr {$ym + 0.1}]
+    drop $net [expr {$sx + 0.55}] $ym $trk
+}
+
+# the first strip of a stack to the VSS rail
+proc stack_rail {name} {
+    global dev rail
+    set sx [lindex $dev($name,strips) 0]
+    rect metal1 [expr {$sx - 0.13}] $rail [expr {$sx + 0.13}] [expr {$dev($name,d0) + 0.2}]
+}
+
+# trim decoder: SIGNB from TRIM5, and one NAND2 per bit and string (GN of TRIM5, GP of SIGNB)
+proc decoder {x} {
+    global yn yp rail height trim_bits
+    set nrow [list {nin sg13_lv_nmos invn}]
+    set prow [list {pin sg13_lv_pmos invp}]
+    for {set k 0} {$k < $trim_bits} {incr k} {
+        foreach string {p n} {
+            lappend nrow [list nd$string$k sg13_lv_nmos nandn 0]
+            lappend prow [list pd${string}${k}a sg13_lv_pmos nandp] [list pd${string}${k}b sg13_lv_pmos nandp]
+        }
+    }
+    set xn [row $x $yn t $nrow]
+    set xp [row $x $yp b $prow]
+
+    torail nin s $rail
+    hook nin d SIGNB SIGNB
+    ghook nin TRIM5 TRIM5
+    torail pin s [expr {$height - $rail}]
+    hook pin d SIGNB SIGNB
+    ghook pin TRIM5 TRIM5
+    for {set k 0} {$k < $trim_bits} {incr k} {
+        foreach string {p n} sign {SIGNB TRIM5} {
+            set out G[string toupper $string]$k
+            stack_rail nd$string$k
+            stack_out nd$string$k $out $out
+            gate_up nd$string$k 0 TRIM$k TRIM$k
+            gate_up nd$string$k 1 $sign $sign
+            foreach half {a b} net [list $sign TRIM$k] {
+                torail pd$string$k$half s [expr {$height - $rail}]
+                hook pd$string$k$half d $out $out
+                ghook pd$string$k$half $net $net
+            }
+        }
+    }
+    return [expr {max($xn, $xp)}]
+}
+
+# metal4 column from y0 up to y1, with vias onto the tracks it passes
+proc riser {net x y0 y1 through} {
+    global tracky trackx
+    rect metal4 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    note_vertical m4:$net $x $y0 $y1
+    foreach t $through {
+        onto $x $t
+        lappend trackx($t) $x
+    }
+}
+
+# a resistor head taken to metal4: string p lands on a metal2 strap, string n on a metal3 one,
+# and the riser starts beside the head by dx; returns the riser's foot
+proc landing {string x yh top dx} {
+    if {$string eq "p"} {
+        set ys [expr {$top ? $yh + 0.6 : $yh - 0.6}]
+        set rx [expr {$x + $dx}]
+        rect metal2 [expr {$x - 0.1}] $yh [expr {$x + 0.1}] $ys
+        rect metal2 [expr {min($x, $rx) - 0.1}] [expr {$ys - 0.15}] [expr {max($x, $rx) + 0.1}] [expr {$ys + 0.15}]
+        via2 $rx $ys
+        set yv [expr {$ys + 0.4}]
+        rect metal3 [expr {$rx - 0.13}] [expr {$ys - 0.15}] [expr {$rx + 0.13}] [expr {$yv + 0.15}]
+    } else {
+        set ys [expr {$top ? $yh - 0.4 : $yh + 0.4}]
+        set rx [expr {$x + $dx}]
+        set yv $ys
+        rect metal2 [expr {$x - 0.1}] $yh [expr {$x + 0.1}] [expr {$top ? $ys - 0.15 : $ys + 0.15}]
+        via2 $x $ys
+        rect metal3 [expr {min($x, $rx) - 0.15}] [expr {$ys - 0.15}] [expr {max($x, $rx) + 0.15}] [expr {$ys + 0.15}]
+    }
+    via3 $rx $yv
+    return [list $rx $yv]
+}
+
+# strap between two heads of one string at the top or bottom of the band
+proc strap {string x0 x1 yh top} {
+    if {$string eq "p"} {
+        set ys [expr {$top ? $yh + 0.6 : $yh - 0.6}]
+        foreach x [list $x0 $x1] {rect metal2 [expr {$x - 0.1}] $yh [expr {$x + 0.1}] $ys}
+        rect metal2 [expr {$x0 - 0.1}] [expr {$ys - 0.15}] [expr {$x1 + 0.1}] [expr {$ys + 0.15}]
+    } else {
+        set ys [expr {$top ? $yh - 0.4 : $yh + 0.4}]
+        foreach x [list $x0 $x1] {
+            rect metal2 [expr {$x - 0.1}] $yh [expr {$x + 0.1}] [expr {$top ? $ys - 0.15 : $ys + 0.15}]
+            via2 $x $ys
+        }
+        rect metal3 [expr {$x0 - 0.15}] [expr {$ys - 0.15}] [expr {$x1 + 0.15}] [expr {$ys + 0.15}]
+    }
+}
+
+# loads: a fixed rppd from VDD to each output, and per trim bit and string a branch of rppd
+# segments in series from VDD to its switch; the strings alternate column by column
+proc loads {x} {
+    global size yp height rail column_pitch trim_bits trim_segment dev tracky
+    set pitch $column_pitch
+    set h [head rppd segment]
+    set hf [head rppd fixed]
+    set yb [expr {$rail + 1.2}]
+    set yt [expr {$yb + 2 * $h}]
+    set x0 [expr {$x + $pitch}]
+
+    # fixed loads, their tops to VDD, their feet to the outputs and the input drains
+    res rlp rppd fixed $x0 [expr {$yb + $hf}]
+    set ytf [expr {$yb + 2 * $hf}]
+    lassign [landing p $x0 $ytf 1 0] rx ry
+    riser VDD $rx $ry $tracky(VDDT) VDDT
+    lassign [landing p $x0 $yb 0 [expr {$pitch / 2.0}]] rx ry
+    riser OUTP $rx $ry [expr {max($tracky(OUTP), $tracky(p.DP))}] {p.DP OUTP}
+    set xn [expr {$x0 + 3 * $pitch}]
+    res rln rppd fixed $xn [expr {$yb + $hf}]
+    lassign [landing n $xn $ytf 1 [expr {$pitch / 2.0}]] rx ry
+    riser VDD $rx $ry $tracky(VDDT) VDDT
+    lassign [landing n $xn $yb 0 [expr {-$pitch / 2.0}]] rx ry
+    riser OUTN $rx $ry [expr {max($tracky(OUTN), $tracky(p.DN))}] {p.DN OUTN}
+
+    # branches, from bit 4 (shortest) to bit 0; string p runs right to left, n left to right,
+    # so that each block ends in its two switches at its edges
+    set base 5
+    lassign $size(rbit) rw rl
+    for {set k [expr {$trim_bits - 1}]} {$k >= 0} {incr k -1} {
+        set length [expr {$rl * (1 << ($trim_bits - 1 - $k))}]
+        set n [expr {int(round($length / $trim_segment))}]
+        if {abs($n * $trim_segment - $length) > 1e-6} {error "bit $k: $length um is no whole number of segments"}
+        foreach string {p n} {
+            set cols {}
+            for {set j 0} {$j < $n} {incr j} {
+                set c [expr {$string eq "p" ? $base + 2 * ($n - 1 - $j) : $base + 2 * $j + 1}]
+                lappend cols [expr {$x0 + $c * $pitch}]
+                res r$string${k}_$j rppd segment [lindex $cols end] [expr {$yb + $h}]
+            }
+            for {set i 1} {$i < $n} {incr i} {
+                set top [expr {$i % 2 == 0}]
+                set xa [lindex $cols [expr {$i - 1}]]
+                set xb [lindex $cols $i]
+                strap $string [expr {min($xa, $xb)}] [expr {max($xa, $xb)}] [expr {$top ? $yt : $yb}] $top
+            }
+            set dx [expr {$string eq "p" ? 0 : $pitch / 2.0}]
+            lassign [landing $string [lindex $cols 0] $yt 1 $dx] rx ry
+            riser VDD $rx $ry $tracky(VDDT) VDDT
+
+            # the switch stands over the last segment
+            lassign [landing $string [lindex $cols end] $yt 1 $dx] rx ry
+            set S [string toupper $string]
+            set name s$string$k
+            mos $name sg13_lv_pmos sw$k [expr {$rx - 0.255}] $yp b
+            hook $name d OUT$S OUT$S
+            ghook $name G$S$k G$S$k
+            set top [expr {$dev($name,d0) + 0.22}]
+            rect metal1 [expr {$rx - 0.13}] [expr {$top - 0.15}] [expr {$rx + 0.13}] [expr {$top + 0.25}]
+            stack $rx $top
+            riser B$S$k $rx $ry $top {}
+        }
+        set base [expr {$base + 2 * $n + 1}]
+    }
+
+    # the VDD track up to the rail
+    set xv [expr {$x0 + ($base + 0.5) * $pitch}]
+    set yv [expr {$height - $rail - 0.5}]
+    rect metal1 [expr {$xv - 0.13}] $yv [expr {$xv + 0.13}] $height
+    stack $xv $yv
+    riser VDD $xv $tracky(VDDT) $yv VDDT
+    return [expr {$xv + 1.0}]
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# a line shared by the whole stack: metal5 from edge to edge, down to its track at x
+proc shared {name x track} {
+    global height tracky trackx
+    set ty $tracky($track)
+    port_label $name metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+    via4 $x [expr {$ty + 0.45}]
+    rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.65}]
+    via3 $x $ty
+    lappend trackx($track) $x
+}
+
+# a port at the left or right edge of the slice on its track
+proc edge_port {name track x} {
+    global tracky trackx
+    lappend trackx($track) $x
+    port_label $name metal3 [expr {$x - 0.15}] [expr {$tracky($track) - 0.15}] [expr {$x + 0.15}] [expr {$tracky($track) + 0.15}]
+}
+
+# the drawing
+load comparator
+box 0 0 0 0
+set xl 0.0
+
+if {[catch {
+    # tracks of the input pairs, each drain track between two quiet ones
+    lassign $size(unit) w l nf
+    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.DN p.VSS p.DP p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
+
+    # tracks that run through several regions
+    tracks {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIGNB} 4.0 0.55
+    tracks {VDDT GP0 GP1 GP2 GP3 GP4 GN4 GN3 GN2 GN1 GN0} 18.2 0.55
+
+    # the outputs run the length of the loads on metal5 just under the switches,
+    # apart from each other and from every other line
+    track OUTP 24.6 metal5
+    track OUTN 27.0 metal5
+
+    # the decoder at the edge, so that only static lines cross the input pairs
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        edge_port TRIM$bit TRIM$bit [expr {$xl + 0.15}]
+    }
+    set x [decoder [expr {$xl + 1.0}]]
+    set xdecoder $xl
+
+    # the shared input lines and the dummy track's way down to the VSS rail
+    shared INP [expr {$x + 0.8}] p.INP
+    shared INN [expr {$x + 1.6}] p.INN
+    shared NBIAS [expr {$x + 2.4}] p.NBIAS
+    drop VSS [expr {$x + 3.2}] [expr {$rail - 0.2}] p.VSS
+    set x [inputs [expr {$x + 4.6}]]
+    edge_port REFP p.REFP [expr {$xl + 0.15}]
+    edge_port REFN p.REFN [expr {$xl + 0.15}]
+    set x [loads $x]
+
+    # the outputs' way down to the latch tracks, and the shared clock lines behind the latch,
+    # where no metal5 output runs
+    set xlatch $x
+    set x [latch [expr {$x + 3.2}]]
+    riser OUTP [expr {$xlatch + 0.6}] $tracky(PREP) $tracky(OUTP) {PREP OUTP}
+    riser OUTN [expr {$xlatch + 1.4}] $tracky(PREN) $tracky(OUTN) {PREN OUTN}
+    shared STROBE [expr {$x + 0.6}] STROBE
+    shared CONNECT [expr {$x + 1.4}] CONNECT
+    set x [sr_latch [expr {$x + 2.6}]]
+    set xr [expr {$x + 1.0}]
+    edge_port Q Q [expr {$xr - 0.15}]
+
+    if {[check_verticals] > 0} {
+        puts "warning: metal columns of two nets collide"
+    }
+    if {[finish_tracks] > 0} {
+        puts "warning: tracks of two nets overlap"
+    }
+
+    # rails with their substrate and well ties; the nwell runs along the VDD rail for the stacked neighbour
+    rect metal1 $xl 0 $xr $rail
+    # the tap reaches the edge, so that the implants of two slices meeting at VSS merge
+    rect psubdiff [expr {$xl + 0.3}] 0 [expr {$xr - 0.3}] [expr {$rail - 0.15}]
+    rect psubdiffcont [expr {$xl + 0.4}] 0.3 [expr {$xr - 0.4}] [expr {$rail - 0.3}]
+    rect metal1 $xl [expr {$height - $rail}] $xr $height
+    rect nwell $xdecoder [expr {$yp - [lindex $size(sw4) 0] - 0.5}] $xlatch $height
+    rect nwell $xlatch [expr {$yp - 6.0}] $xr $height
+    rect nwell $xl [expr {$height - $rail - 0.5}] $xr $height
+    rect nsubdiff [expr {$xl + 0.3}] [expr {$height - $rail + 0.25}] [expr {$xr - 0.3}] [expr {$height - 0.25}]
+    rect nsubdiffcont [expr {$xl + 0.4}] [expr {$height - $rail + 0.32}] [expr {$xr - 0.4}] [expr {$height - 0.32}]
+    port_label VSS metal1 $xl 0 $xr $rail
+    port_label VDD metal1 $xl [expr {$height - $rail}] $xr $height
+
+    select top cell
+    puts "slice [box values]"
+    drc check
+    drc catchup
+    puts "magic drc errors: [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "drc: $why [llength $boxes] [lindex $boxes 0]" }
+    file mkdir build/layout
+    gds write build/layout/comparator.gds
+} message]} {
+    puts "error: $message"
+    puts $errorInfo
+    exit 1
+}
+quit -noprompt
