@@ -205,7 +205,7 @@ proc span {sizename} {
 
 # devices drawn as mirror images of a partner; with an odd number of fingers their d and s swap sides
 set mirrored {mswn meqn mcnn m2n mprp mcpn m1n mbn1 mbn2 mbp1 mbp2
-    ma1b ma2b ma1d ma2d mb1b mb2b mb1d mb2d}
+    ma1b ma2b ma1d ma2d mb1b mb2b mb1d mb2d sn0 sn1 sn2 sn3 sn4}
 
 # strips of one terminal: d on even strips, s on odd ones
 proc strips_of {name term} {
@@ -282,10 +282,10 @@ proc track {name y {layer metal3}} {
     if {![info exists trackx($name)]} {set trackx($name) {}}
 }
 
-proc tracks {names y0 step} {
+proc tracks {names y0 step {layer metal3}} {
     set y $y0
     foreach name $names {
-        track $name $y
+        track $name $y $layer
         set y [expr {$y + $step}]
     }
 }
@@ -301,7 +301,7 @@ proc onto {x name} {
 }
 
 # the two tracks of a differential pair run equally far
-set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN OUTP OUTN p.DN p.DP p.INP p.INN p.REFP p.REFN p.SA p.SB}
+set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN p.DN p.DP p.INP p.INN p.REFP p.REFN p.SA p.SB}
 
 proc finish_tracks {} {
     global tracky trackx tracklayer pairs
@@ -368,7 +368,7 @@ proc inputs {x} {
     global yn rail size gap
     lassign $size(unit) w l nf
     set fw [expr {$w / $nf}]
-    set y2 [expr {$yn + 2 * $fw + 6.65}]
+    set y2 [expr {$yn + 2 * $fw + 7.75}]
 
     set x [row $x $yn t {{mta0 sg13_lv_nmos tail} {mtb0 sg13_lv_nmos tail}}]
     set xq $x
@@ -423,12 +423,16 @@ proc inputs {x} {
     return $x
 }
 
+proc latch_tracks {} {
+    tracks {TAIL1 STROBE CONNECT l.VSS1 GATEP GATEN l.VSS2 DRAINN DRAINP l.VSS3 LATP LATN l.VSS4
+        STROBEB CONNECTB TAIL2 l.VSS5 PREP l.VSS6 PREN l.VSS7} 7.8 0.55
+}
+
 # latch, mirrored about its own vertical centre line
 proc latch {x} {
     global yn yp rail height gap dev tracky trackx
     # each pair between two VSS shields, so that both halves see the same neighbours
-    tracks {TAIL1 STROBE CONNECT l.VSS1 GATEP GATEN l.VSS2 DRAINN DRAINP l.VSS3 LATP LATN l.VSS4
-        STROBEB CONNECTB TAIL2 l.VSS5 PREP l.VSS6 PREN l.VSS7} 7.8 0.55
+    latch_tracks
     set xs [expr {$x - 1.0}]
     drop VSS $xs [expr {$rail - 0.2}] l.VSS7
     foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5 l.VSS6} {
@@ -710,34 +714,65 @@ proc strap {string x0 x1 yh top} {
     }
 }
 
-# loads: a fixed rppd from VDD to each output, and per trim bit and string a branch of rppd
-# segments in series from VDD to its switch; the strings alternate column by column
-proc loads {x} {
-    global size yp height rail column_pitch trim_bits trim_segment dev tracky
+# output cluster: the fixed loads, the ten tap switches and the risers to the latch tracks,
+# kept within a few microns so that OUTP and OUTN carry little wiring
+proc cluster {x} {
+    global size yp height rail tracky trackx gap switch_well dev
+    set hf [head rppd fixed]
+    set ytop [expr {$yp - 0.9}]
+    set yfoot [expr {$ytop - 2 * $hf}]
+
+    # input drains up to the latch inputs
+    riser OUTP [expr {$x + 0.4}] $tracky(p.DP) $tracky(PREP) {p.DP PREP}
+    riser OUTN [expr {$x + 1.0}] $tracky(p.DN) $tracky(PREN) {p.DN PREN}
+    lappend trackx(l.VSS6) $x
+
+    # switches, mirrored about the cluster's centre
+    set xs [expr {$x + 3.8}]
+    set entries {}
+    for {set k 0} {$k < 5} {incr k} {lappend entries [list sp$k sg13_lv_pmos sw$k]}
+    for {set k 4} {$k >= 0} {incr k -1} {lappend entries [list sn$k sg13_lv_pmos sw$k]}
+    set xe [expr {[row $xs $yp b $entries] - $gap}]
+    set switch_well [list [expr {$xs - 0.6}] [expr {$xe + 0.6}]]
+    for {set k 0} {$k < 5} {incr k} {
+        hook sp$k d OUTP OUTP
+        hook sp$k s BP$k BP$k
+        ghook sp$k GP$k GP$k l
+        hook sn$k d OUTN OUTN
+        hook sn$k s BN$k BN$k
+        ghook sn$k GN$k GN$k r
+    }
+
+    # one way down from the drains to the latch tracks, beside the widest switches
+    set xp [expr {[lindex $dev(sp3,strips) end] + 0.52}]
+    riser OUTP $xp $tracky(PREP) $tracky(OUTP) {PREP OUTP}
+    set xn [expr {[lindex $dev(sn3,strips) 0] - 0.52}]
+    riser OUTN $xn $tracky(PREN) $tracky(OUTN) {PREN OUTN}
+
+    # fixed loads beside the switches, heads to the VDD rail and feet to the output tracks
+    foreach {name xr out} [list rlp [expr {$xs - 1.8}] PREP rln [expr {$xe + 1.8}] PREN] {
+        res $name rppd fixed $xr [expr {$ytop - $hf}]
+        rect metal1 [expr {$xr - 0.3}] [expr {$ytop - 0.15}] [expr {$xr + 0.3}] [expr {$height - $rail}]
+        rect metal2 [expr {$xr - 0.1}] $yfoot [expr {$xr + 0.1}] $tracky($out)
+        via2 $xr $tracky($out)
+        note_vertical $out $xr $yfoot $tracky($out)
+        lappend trackx($out) $xr
+    }
+    return [expr {$xe + 3.0}]
+}
+
+# trim branches: per bit and string a chain of rppd segments from VDD, the strings alternating
+# column by column; each chain's far end goes up to its metal5 line to the switch
+proc band {x} {
+    global size height rail column_pitch trim_bits trim_segment tracky
     set pitch $column_pitch
     set h [head rppd segment]
-    set hf [head rppd fixed]
     set yb [expr {$rail + 1.2}]
     set yt [expr {$yb + 2 * $h}]
     set x0 [expr {$x + $pitch}]
 
-    # fixed loads, their tops to VDD, their feet to the outputs and the input drains
-    res rlp rppd fixed $x0 [expr {$yb + $hf}]
-    set ytf [expr {$yb + 2 * $hf}]
-    lassign [landing p $x0 $ytf 1 0] rx ry
-    riser VDD $rx $ry $tracky(VDDT) VDDT
-    lassign [landing p $x0 $yb 0 [expr {$pitch / 2.0}]] rx ry
-    riser OUTP $rx $ry [expr {max($tracky(OUTP), $tracky(p.DP))}] {p.DP OUTP}
-    set xn [expr {$x0 + 3 * $pitch}]
-    res rln rppd fixed $xn [expr {$yb + $hf}]
-    lassign [landing n $xn $ytf 1 [expr {$pitch / 2.0}]] rx ry
-    riser VDD $rx $ry $tracky(VDDT) VDDT
-    lassign [landing n $xn $yb 0 [expr {-$pitch / 2.0}]] rx ry
-    riser OUTN $rx $ry [expr {max($tracky(OUTN), $tracky(p.DN))}] {p.DN OUTN}
-
-    # branches, from bit 4 (shortest) to bit 0; string p runs right to left, n left to right,
-    # so that each block ends in its two switches at its edges
-    set base 5
+    # from bit 4 (shortest) to bit 0; string p runs right to left, n left to right
+    set base 0
     lassign $size(rbit) rw rl
     for {set k [expr {$trim_bits - 1}]} {$k >= 0} {incr k -1} {
         set length [expr {$rl * (1 << ($trim_bits - 1 - $k))}]
@@ -759,18 +794,9 @@ proc loads {x} {
             set dx [expr {$string eq "p" ? 0 : $pitch / 2.0}]
             lassign [landing $string [lindex $cols 0] $yt 1 $dx] rx ry
             riser VDD $rx $ry $tracky(VDDT) VDDT
-
-            # the switch stands over the last segment
+            set line B[string toupper $string]$k
             lassign [landing $string [lindex $cols end] $yt 1 $dx] rx ry
-            set S [string toupper $string]
-            set name s$string$k
-            mos $name sg13_lv_pmos sw$k [expr {$rx - 0.255}] $yp b
-            hook $name d OUT$S OUT$S
-            ghook $name G$S$k G$S$k
-            set top [expr {$dev($name,d0) + 0.22}]
-            rect metal1 [expr {$rx - 0.13}] [expr {$top - 0.15}] [expr {$rx + 0.13}] [expr {$top + 0.25}]
-            stack $rx $top
-            riser B$S$k $rx $ry $top {}
+            riser $line $rx $ry $tracky($line) $line
         }
         set base [expr {$base + 2 * $n + 1}]
     }
@@ -790,13 +816,19 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# a line shared by the whole stack: metal5 from edge to edge, down to its track at x
-proc shared {name x track} {
+# a line shared by the whole stack: metal5 (or metal4 where metal5 tracks pass) from edge to edge,
+# down to its track at x
+proc shared {name x track {layer metal5}} {
     global height tracky trackx
     set ty $tracky($track)
-    port_label $name metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
-    via4 $x [expr {$ty + 0.45}]
-    rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.65}]
+    if {$layer eq "metal5"} {
+        port_label $name metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+        via4 $x [expr {$ty + 0.45}]
+        rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.65}]
+    } else {
+        port_label $name metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+        note_vertical m4:$name $x 0 $height
+    }
     via3 $x $ty
     lappend trackx($track) $x
 }
@@ -816,16 +848,22 @@ set xl 0.0
 if {[catch {
     # tracks of the input pairs, each drain track between two quiet ones
     lassign $size(unit) w l nf
-    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.DN p.VSS p.DP p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
+    # a free height on the far side of each drain track, to keep the outputs' wiring light
+    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.free1 p.DN p.VSS p.DP p.free2 p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
 
     # tracks that run through several regions
     tracks {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIGNB} 4.0 0.55
-    tracks {VDDT GP0 GP1 GP2 GP3 GP4 GN4 GN3 GN2 GN1 GN0} 18.2 0.55
+    tracks {GP0 GP1 GP2 GP3 GP4 GN4 GN3 GN2 GN1 GN0} 19.35 0.55
+    latch_tracks
 
-    # the outputs run the length of the loads on metal5 just under the switches,
-    # apart from each other and from every other line
-    track OUTP 24.6 metal5
-    track OUTN 27.0 metal5
+    # the branch lines run on metal5 from the load band back over the latches to the switches;
+    # they carry static current only, and each is cut off from its output while its switch is open
+    tracks {BP0 BP1 BP2 BP3 BP4 BN4 BN3 BN2 BN1 BN0} 19.35 0.55 metal5
+    track VDDT 18.2
+
+    # the switch drains meet just under the switches
+    track OUTP 25.0
+    track OUTN 25.0
 
     # the decoder at the edge, so that only static lines cross the input pairs
     for {set bit 5} {$bit >= 0} {incr bit -1} {
@@ -842,17 +880,17 @@ if {[catch {
     set x [inputs [expr {$x + 4.6}]]
     edge_port REFP p.REFP [expr {$xl + 0.15}]
     edge_port REFN p.REFN [expr {$xl + 0.15}]
-    set x [loads $x]
+    set xcluster $x
+    set x [cluster [expr {$x + 1.0}]]
 
-    # the outputs' way down to the latch tracks, and the shared clock lines behind the latch,
-    # where no metal5 output runs
+    # the clock lines behind the latch on metal4, under the metal5 branch lines
     set xlatch $x
-    set x [latch [expr {$x + 3.2}]]
-    riser OUTP [expr {$xlatch + 0.6}] $tracky(PREP) $tracky(OUTP) {PREP OUTP}
-    riser OUTN [expr {$xlatch + 1.4}] $tracky(PREN) $tracky(OUTN) {PREN OUTN}
-    shared STROBE [expr {$x + 0.6}] STROBE
-    shared CONNECT [expr {$x + 1.4}] CONNECT
+    set x [latch [expr {$x + 2.0}]]
+    shared STROBE [expr {$x + 0.6}] STROBE metal4
+    shared CONNECT [expr {$x + 1.4}] CONNECT metal4
     set x [sr_latch [expr {$x + 2.6}]]
+    set xband $x
+    set x [band $x]
     set xr [expr {$x + 1.0}]
     edge_port Q Q [expr {$xr - 0.15}]
 
@@ -869,8 +907,10 @@ if {[catch {
     rect psubdiff [expr {$xl + 0.3}] 0 [expr {$xr - 0.3}] [expr {$rail - 0.15}]
     rect psubdiffcont [expr {$xl + 0.4}] 0.3 [expr {$xr - 0.4}] [expr {$rail - 0.3}]
     rect metal1 $xl [expr {$height - $rail}] $xr $height
-    rect nwell $xdecoder [expr {$yp - [lindex $size(sw4) 0] - 0.5}] $xlatch $height
-    rect nwell $xlatch [expr {$yp - 6.0}] $xr $height
+    set ywell [expr {$yp - [lindex $size(sw4) 0] - 0.5}]
+    rect nwell $xdecoder $ywell $xcluster $height
+    rect nwell [lindex $switch_well 0] $ywell [lindex $switch_well 1] $height
+    rect nwell $xlatch [expr {$yp - 6.0}] $xband $height
     rect nwell $xl [expr {$height - $rail - 0.5}] $xr $height
     rect nsubdiff [expr {$xl + 0.3}] [expr {$height - $rail + 0.25}] [expr {$xr - 0.3}] [expr {$height - 0.25}]
     rect nsubdiffcont [expr {$xl + 0.4}] [expr {$height - $rail + 0.32}] [expr {$xr - 0.4}] [expr {$height - 0.32}]
