@@ -47,8 +47,11 @@ Findings of the plan review
    * - R5
      - Latch decided on the previous sample when CONNECT rose with STROBE
      - High
-     - CONNECT is high through tracking and hold and low only around the falling STROBE edge.
-     - ``convert``: 0 wrong codes at tt and ff_cold (here, CI run); ``slice`` bench
+     - Superseded by the revision below: CONNECT is high only in the hold phase and opens at the
+       rising CLK edge before STROBE rises, so the latch regenerates with its inputs isolated. The
+       memory this leaves is R17's.
+     - ``clock_phases`` rows ``strobe_order`` and ``sample_order`` (STROBE and SAMPLE at least 30 ps
+       after CONNECT falls) at every corner; ``slice`` row ``slice_memory`` (here, CI run)
    * - R6
      - Comparators 1 and 15 lose gain at ff_cold, and their tails lose headroom at ss_cold
      - Medium
@@ -111,10 +114,12 @@ Both held for the plan as written and were fixed in the benches.
        converts a full-scale end after the release reads the right code even with the ladder or NBIAS
        still unsettled, and a later correct code could hide earlier wrong ones.
      - High
-     - ``wakeup`` converts the inner code centres 3 and 12 after two releases, with the input at the
-       opposite end during power-down. ``wakeup_ns`` runs to the first correct VALID code after which
-       no VALID code is wrong, and every wrong VALID code after a release is counted.
-     - ``wakeup`` at tt, rows ``wakeup`` and ``wakeup_codes`` (here)
+     - ``wakeup`` converts an inner code centre after one release a run, with the input at the
+       opposite end during power-down: code 12 at every corner and code 3 at ss_cold. ``wakeup_ns``
+       runs to the first correct VALID code after which no VALID code is wrong, and every wrong VALID
+       code after the release is counted.
+     - ``wakeup`` rows ``wakeup``, ``wakeup_codes``, ``wakeup_low`` and ``wakeup_codes_low`` (here, CI
+       run)
    * - S2
      - With nominal devices and midcode trims the thermometer code is always clean, so an encoder with
        a missing third input of its bubble correction meets every other row. With threshold 8 at
@@ -125,3 +130,72 @@ Both held for the plan as written and were fixed in the benches.
        code 63, upper at 31) and converts the code centres 1, 8 and 14 inside them. The corrected codes
        are 0, 7 and 13, and the uncorrected OR would give 2, 15 and 15.
      - ``bubble`` at tt, row ``bubble`` (here); ``encoder`` bench at every corner
+
+Findings of the review of the revision
+--------------------------------------
+
+The first build's runs led to a revised comparator and phase plan, which was reviewed in the same way
+before it was built. The table gives each finding with the fix as built and the run that covers it.
+Figures are from the sign-off run named in the README unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering test
+   * - R13
+     - Preamp outputs shorted in tracking swing while the held nodes float, pulling a held
+       -187.5 mV to about -145 mV (code 2 for code 0)
+     - High
+     - No shorting switch; the preamps stay active through tracking and hold. The per-tap pairs then
+       dragged the held nodes through their gate-drain capacitance, so each preamp carries
+       neutralizing dummies (half-width NMOS from each held input to the opposite drain of its pair).
+     - Own rows ``hold_drift`` (``convert``, drift of HOLDP - HOLDN from both switches off to CONNECT
+       falling) and ``th_drift`` (``track_hold``), 1 mV; ``function`` at every corner (here, CI run)
+   * - R14
+     - VALID taken from a FIRE register that the next sampling edge overwrites, so VALID marks the wrong
+       period in compressive mode
+     - High
+     - FIRE passes a falling-edge flop at the sampling instant, a rising-edge flop and the VALID flop,
+       all on CAPTURE, which is the PD-gated clock and not the fired one, all cleared by PD.
+     - ``compressive`` at tt, own row ``compressive``; ``encoder`` bench with an unfired pattern at
+       every corner, row ``encoder_codes``; first VALID code of ``wakeup`` at every corner (here)
+   * - R15
+     - Trim sensitivity half the true figure, and trim switches in series with the load
+     - High
+     - The tap-string trim of the plan was built and run: its selector sat in the latch path, and PMOS
+       pass switches at the 0.73 V output common mode could not charge the latch input in time at ss
+       (4 to 8 wrong decisions, 30 to 40 mV memory in a development slice). The load is instead a fixed
+       rppd with five binary rppd branches in parallel, each through a PMOS switch at the drain, sized
+       with the true sensitivity for at least 24 mV of reach at the cold corners; a switch carries only
+       its branch current, and the latch input is taken straight from the drains.
+     - ``trim`` at every corner, rows ``trim_step``, ``trim_range`` and ``trim_residual`` (here, CI run)
+   * - R16
+     - A preamp gain of 5 cannot coexist with a 0.75 V output common mode
+     - Medium
+     - Gain floor of 2.0 with undegenerated per-tap pairs of 24/0.2 um; the latch's own offset is held
+       on its own bench.
+     - Own row ``preamp_gain`` (``slice``, least of comparators 1, 8 and 15) at every corner;
+       ``latch_offset`` at tt; ``offset`` at every corner, row ``offset_sigma`` (here, CI run)
+   * - R17
+     - Isolated latch inputs keep the last decision and share it onto the preamp outputs when CONNECT
+       closes, 1 to 2 mV at the input toward the previous decision
+     - High
+     - A short between STROBE falling and CONNECT rising did not conduct at the gates' resting level
+       after regeneration. The latch gates are equalized instead by two NMOS switches driven from the
+       latch outputs, once the decision is made.
+     - Own row ``slice_memory`` (``slice``, comparator 15's threshold after +FS against after -FS,
+       0.5 mV) at every corner, and ``slice_decisions`` on the drawn slice (here, CI run)
+
+Cases from a second reading of the revised plan
+-----------------------------------------------
+
+Both cases S1 and S2 above were read again against the revised benches. S1 now converts code 12 after
+the negative end in one release a run at every corner (rows ``wakeup`` and ``wakeup_codes``), and code
+3 after the positive end at ss_cold (rows ``wakeup_low`` and ``wakeup_codes_low``), because comparators
+k and 16 - k share their tap pair. S2 is unchanged and still runs in ``bubble`` at tt and ``encoder``
+at every corner.
