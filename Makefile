@@ -30,16 +30,16 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-layout: build/layout/comparator.gds
+layout: build/layout/slice_comparator.gds
 
 # Magic writes rppd without its EXTBlock layer, so the GDS gets it from a KLayout pass
-build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+build/layout/slice_comparator.gds: layout/comparator.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/comparator.gds
+	$(PYTHON) layout/extblock.py build/layout/slice_comparator.gds
 
-doc/slice_layout.png: build/layout/comparator.gds layout/snapshot.py
+doc/slice_layout.png: build/layout/slice_comparator.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py $< $@
 
 .PHONY: layout

@@ -841,7 +841,7 @@ proc edge_port {name track x} {
 }
 
 # the drawing
-load comparator
+load slice_comparator
 box 0 0 0 0
 set xl 0.0
 
@@ -924,7 +924,7 @@ if {[catch {
     puts "magic drc errors: [drc list count total]"
     foreach {why boxes} [drc listall why] { puts "drc: $why [llength $boxes] [lindex $boxes 0]" }
     file mkdir build/layout
-    gds write build/layout/comparator.gds
+    gds write build/layout/slice_comparator.gds
 } message]} {
     puts "error: $message"
     puts $errorInfo
