@@ -107,6 +107,76 @@ Latch unresolved at 1.08 V
    The latch inputs sit near VDD - 0.3 V, so at the slow corners its input pair has little overdrive
    and the first stage has not resolved by 1.9 ns, even for a full-scale input. Open.
 
+Tap-string trim loaded the preamp
+   A binary tree of 1 um PMOS switches on the load taps added about 85 fF to each drain and slowed the
+   preamp to 0.64 ns. A one-hot first level with 0.3 um switches and rsil segments cut the drain to
+   53 fF.
+
+Tap selector too resistive at the slow corners
+   PMOS pass switches at the 0.73 V output common mode, three in series with the CONNECT switch,
+   could not charge the latch input within the CONNECT window. A development slice read 4 to 8 wrong
+   decisions and 30 to 40 mV of memory at ss. The revision takes the latch input straight from the
+   drains and trims the load with five binary rppd branches in parallel, each through a PMOS switch at
+   the drain.
+
+Latch input short did not conduct
+   After regeneration the latch gates rest at 0.3 to 0.7 V, where a series switch stack is nearly off,
+   and a NOR3-driven switch closed too late for its 0.1 ns window. Two NMOS switches driven from the
+   latch outputs equalize the gates once the decision is made.
+
+Decision leftover turned into an input error
+   Unequal selector paths turned the latch gates' 0.4 V offset after each decision into 15 to 25 mV at
+   the latch input. Dummy switches in the drain path reduced it, and the revision removed the selector.
+
+Pulling the first-stage tail to VDD during reset
+   Tried to restore the gates' level after each decision, it enlarged the gate step and took the latch
+   beyond 0.9 ns at ss_cold. Removed.
+
+Trim code from a DC prediction
+   The residual after trim was 1.59 to 3.97 mV. A successive approximation on the code by the
+   comparator's own decisions gives 0.84 to 1.09 mV at every corner.
+
+Revised comparator slower in the converter
+   The revision's schematic (per-tap pairs, conductance trim, equalized latch) read 4 codes wrong at tt
+   and 31 at ss_cold and ss_hot in ``convert``, pulled toward the previous full-scale sample, and the
+   converter drew 11.4 mW against 7.1 mW with the first build's comparator. The real phases leave
+   CONNECT high only 0.5 ns at ss, less than the slice bench's timing assumed. Open.
+
+Slice layout
+------------
+
+Trim switches along the load band
+   Each switch sat over its own branch, so OUTP and OUTN ran 150 um on metal5 and carried 64 to 68 fF
+   against a 5 fF estimate. The switches and fixed loads now sit in one cluster at the latch input,
+   with the static branch nodes on metal5, which removed only about 8 fF, because most of the output
+   wiring is in the input-pair region.
+
+Adjacent output tracks
+   OUTP and OUTN first ran as neighbouring metal3 tracks, about 100 fF each with 48 fF between them,
+   9.7 mV of memory and 4 wrong decisions at tt. Separate metal5 lines and quiet tracks on either side
+   of each drain track brought them to about 60 fF.
+
+Latch gate nodes unequal
+   The CONNECT track ran beside GATEP only, mirrored single-finger devices did not swap source and
+   drain, and one equalizer was wired as a copy of the other rather than its mirror, which gave a
+   -5.5 mV kick when CONNECT fell. VSS shields, mirrored source and drain and equal track lengths
+   brought the gates to 15.6 fF each and the kick to about 0.5 mV.
+
+Finger width changed the gain
+   Splitting the input units into 3 um fingers lowered the DC gain from 2.54 to 2.38. The layout uses
+   the schematic's finger widths.
+
+Stacking and via rules
+   The pSD of two slices meeting at VSS stood 0.1 um apart, and Magic stacks no via2 on a via1, which
+   left metal2 and metal3 minimum-area errors. The tap reaches the slice edge and the vias are offset.
+
+Memory of the drawn slice at ss_cold
+   With about 60 fF of wiring on each preamp output against about 4 kOhm of load, the latch gates sit
+   33 mV off after a -FS sample at ss_cold, where the schematic gives 1 mV, so the drawn slice decides
+   wrongly at tt (1), ss_cold (4) and ss_hot (3). A first layout gave 2, 4 and 6 wrong decisions, the
+   clustered trim switches 1, 4 and 3. The outputs need about 25 fF, which takes a rebuilt input-pair
+   region. Open.
+
 Converter
 ---------
 
