@@ -56,11 +56,14 @@ def table(values_path, config_paths):
                 found[name] = {}
             found[name].setdefault(corner, []).append(value)
             sources.setdefault(name, set()).add(record.get("netlist", ""))
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---" * (len(CORNERS) + 3) + "|"]
+    seen = [corner for values in found.values() for corner in values]
+    corners = [corner for corner in CORNERS if corner in seen]
+    corners += [corner for corner in dict.fromkeys(seen) if corner not in corners]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist |", "|---" * (len(corners) + 3) + "|"]
     for name in order:
         direction, bound, unit = bounds[name]
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = found[name].get(corner)
             cells.append(f"{worst(values, direction):.4g}" if values else "")
         limit = f"{'at most' if direction == 'max' else 'at least'} {bound:g} {unit}".strip()
