@@ -84,7 +84,11 @@ test: deps all pytest
 crossings: deps all
 	$(SIGNOFF) run crossings/adc_crossings.toml --out build/signoff/crossings
 
-.PHONY: deps pytest convert test crossings
+# the revised comparator on its schematic, outside CI until it joins the converter
+revision: deps all
+	$(SIGNOFF) run revision/comparator_revision.toml --out build/signoff/revision
+
+.PHONY: deps pytest convert test crossings revision
 
 # synthesised sampler in ngspice at tt, about 12 minutes
 build/sampler/tt/run.log: benches/sampler_netlist.sp build/sampler/sampler.spice
