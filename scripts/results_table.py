@@ -50,7 +50,7 @@ def table(values_path, config_paths):
                 value = float(record["value"])
             except ValueError:
                 raise TableError(f"{values_path}: row {name} has the value {record['value']!r}") from None
-            corner = record["where"].split()[0]
+            corner = record["where"].replace(",", " ").split()[0]
             if name not in found:
                 order.append(name)
                 found[name] = {}
