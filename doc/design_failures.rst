@@ -248,5 +248,11 @@ ngspice control language
    ``k.prep``, ``define`` fails silently where short parameter names clash between nested functions,
    and ``.func`` cannot call another ``.func`` inside a B-source expression.
 
+Operating point of the wake-up bench at ss_hot
+   With PD high at the start, gmin and source stepping both failed at ss_hot, with Newton stalled on
+   the deep-well diode of the track-and-hold's isolated well, while the convert bench at the same
+   corner converged. The wake-up bench now starts from zero with uic. Its 45 ns of power-down settle
+   every node, and the largest device voltage in the first 0.2 ns stays at 1.10 V.
+
 A backslash-newline inside a single-quoted make recipe
    The backslash reached Yosys as a literal character. The Yosys script is kept in a make variable.
