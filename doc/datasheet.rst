@@ -8,7 +8,8 @@ mean undersampling factors of 4 to 11.5, or the macro converts every tick in uni
 
 The figures in this document come from the schematic: xschem leaf cells with junction areas and
 estimated wire loads, the array and the top in SPICE, and the sampler synthesised into kit cells. Each
-figure names its bench and corner. No block is drawn yet.
+figure names its bench and corner. The revised comparator is drawn and judged alone (see the
+README); the converter's figures are from the first build's comparator on the schematic.
 
 Operation
 ---------
@@ -97,7 +98,7 @@ Characteristics
 ---------------
 
 Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a clean clone of revision
-3b8d74b, on the schematic. The limits are the
+5df46d2, on the schematic. The limits are the
 specification's. Rows not met are marked.
 
 .. list-table::
@@ -117,27 +118,27 @@ specification's. Rows not met are marked.
      - convert
    * - Conversion, uniform 750 MS/s (stretch)
      - 0 wrong codes
-     - 32 of 32, not met
+     - 23 of 32, not met
      - convert
    * - Power, uniform 500 MS/s
      - 8 mW
-     - 7.11 mW
+     - 7.20 mW
      - convert
    * - Power-down supply current, clock running
      - 5 uA
-     - 0.24 uA
+     - 0.25 uA
      - wakeup
    * - Wake-up, PD release to first correct code, FACTOR 5
      - 100 ns
-     - 55.2 ns
+     - 55.4 ns
      - wakeup
    * - Comparator offset sigma before trim, comparator 15
      - 6 mV
-     - 8.58 mV, not met
+     - 7.91 mV, not met
      - offset, 20 samples
    * - Latency
      -
-     - one clock period, CODE loaded on the falling CLK edge
+     - 1.5 clock periods, CODE loaded on the rising CLK edge
      -
    * - Input capacitance seen by the hold node, each side
      -
@@ -159,13 +160,13 @@ comparator's offset and trim code in parallel.
      - tt, 4 samples
    * - Largest step over every code
      - 2 mV
-     - 1.73 mV
+     - 1.71 mV
    * - Least reach either side of zero
      - 24 mV
-     - 24.9 mV
-   * - Largest residual after trim
+     - 25.2 mV
+   * - Largest residual after trim, code chosen by the comparator's own decisions
      - 1.5 mV
-     - 1.59 mV, not met
+     - 0.91 mV
 
-In the CI run the least reach falls to 20.7 mV at ss_cold and 22.8 mV at ff_cold over 4 samples, below
-the specification's 24 mV.
+In the same run the least reach falls to 22.1 mV at ss_cold and 23.05 mV at ff_cold over 4 samples,
+below the specification's 24 mV. The residual stays at or below 1.09 mV at every corner.

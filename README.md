@@ -23,48 +23,128 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`, so `signoff run signoff/adc.toml`
-whole) on a clean clone of revision 3b8d74b, on the schematic. Each row names its bench, and a row with
-samples gives the worst sample. The verdict of that run was SIGNOFF OPEN: every failing row is on the
-pending list.
+The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision 5df46d2. The table was
+written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
+that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every
+figure of the converter comes from the schematic: the leaf cells as xschem netlists with junction
+areas and estimated wire capacitance, and the sampler as synthesised kit cells. The verdicts were
+SIGNOFF OPEN for the slice and SIGNOFF ERROR for the converter, because the wake-up run at ss_hot
+stopped at its operating point. The wake-up bench now starts from zero (uic) for that reason, and the
+figures of that bench after the change are given below the table. Every row that misses is on the
+pending list with its reason.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| function_tt, function: wrong codes, uniform 500 MS/s | 0 | 0 | 31 | 31 | 0 | convert |
-| function_750 (stretch): wrong codes, 750 MS/s | 0 | 32 | | | | convert |
-| power, uniform 500 MS/s | 8 mW | 7.11 | | | | convert |
-| offset_sigma, comparator 15, 20 samples | 6 mV | 8.58 | no decision | no decision | 9.70 | offset |
-| trim_residual, 4 samples | 1.5 mV | 1.59 | 3.97 | 3.97 | 2.16 | trim |
-| trim_step, 4 samples | 2 mV | 1.73 | 1.93 | 1.96 | 1.71 | trim |
-| trim_range, 4 samples | 24 mV min | 24.9 | 20.7 | 26.4 | 22.8 | trim |
-| pd_current, clock running | 5 uA | 0.24 | | | | wakeup |
-| wakeup, release to first correct code | 100 ns | 55.2 | 66.4 | 66.4 | 55.1 | wakeup |
-| sndr, model_agreement | 23 dB, 6.25 mV | model not built | | | | |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | logic (RTL in Icarus) |
-| th_stress_convert | 1.5 V | 1.290 | 1.211 | 1.192 | 1.409 | convert |
-| th_stress_wakeup | 1.5 V | 1.294 | 1.191 | 1.212 | 1.415 | wakeup |
-| wakeup_codes, wrong VALID codes after release | 0 | 0 | 2 | 2 | 0 | wakeup |
-| compressive, periods against FIRE, FACTOR 1 | 0 | 0 | | | | compressive |
-| bubble, crossed thresholds at codes 1, 8, 14 | 0 | 0 | | | | bubble |
-| encoder_codes | 0 | 0 | 0 | 0 | 0 | encoder |
-| slice_decisions, comparator 15 at 2 mV | 0 | 0 | 5 | 7 | 0 | slice |
-| th_settling, 0.9 ns of tracking | 1 mV | 0.79 | 6.66 | 10.27 | 0.50 | track_hold |
-| ladder_error | 2 mV | 1.28 | 1.32 | 1.31 | 1.25 | ladder |
-| ladder_switch | 2 % | 0.54 | 0.58 | 0.58 | 0.50 | ladder |
-| nbias_settle | 40 ns | 24.2 | 25.3 | 27.6 | 21.5 | bias |
-| tail_margin | 50 mV min | | 127 | | | offset |
+| function_tt | at most 0 codes | 0 |  |  |  | schematic |
+| function | at most 0 codes | 0 | 29 | 31 | 0 | schematic |
+| function_750 | at most 0 codes | 23 |  |  |  | schematic |
+| power | at most 8 mW | 7.203 |  |  |  | schematic |
+| offset_sigma | at most 6 mV | 7.913 | 6.974 | 7.567 | 8.504 | schematic |
+| trim_residual | at most 1.5 mV | 0.9062 | 1.094 | 0.8438 | 0.9062 | schematic |
+| trim_step | at most 2 mV | 1.713 | 1.61 | 1.781 | 1.706 | schematic |
+| trim_range | at least 24 mV | 25.18 | 22.09 | 27.6 | 23.05 | schematic |
+| pd_current | at most 5 uA | 0.2464 |  |  |  | schematic |
+| logic_bench | at most 0 failures | 0 |  |  |  | configured |
+| logic_reset | at most 0 outputs | 0 |  |  |  | configured |
+| th_stress_convert | at most 1.5 V | 1.302 | 1.355 | 1.291 | 1.388 | schematic |
+| wakeup_codes_low | at most 0 codes |  | 0 |  |  | schematic |
+| wakeup_low | at most 100 ns |  | 57.38 |  |  | schematic |
+| compressive | at most 0 periods | 0 |  |  |  | schematic |
+| bubble | at most 0 codes | 0 |  |  |  | schematic |
+| encoder_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
+| encoder_setup | at least 0.1 ns | 0.9993 | 0.1883 | 0.2741 | 1.345 | schematic |
+| encoder_hold | at least 50 ps | 557.2 | 996.9 | 914.4 | 361.6 | schematic |
+| encoder_pd | at most 0 outputs | 0 | 0 | 0 | 0 | schematic |
+| strobe_order | at least 30 ps | 149.2 | 241.1 | 236.3 | 98.55 | schematic |
+| sample_order | at least 30 ps | 74.39 | 131.4 | 126.7 | 46.7 | schematic |
+| clock_glitches | at most 0 windows | 0 | 0 | 0 | 0 | schematic |
+| clock_pd | at most 0 outputs | 0 | 0 | 0 | 0 | schematic |
+| tracking | at least 0.9 ns | 0.9661 | 0.9381 | 0.9385 | 0.9761 | schematic |
+| slice_decisions | at most 0 decisions | 0 | 2 | 3 | 0 | schematic |
+| th_gain_error | at most 1 % | 1.946 | 2.978 | 2.237 | 1.954 | schematic |
+| th_turn_on | at most 150 ps | 162 | 273.9 | 275.9 | 107.5 | schematic |
+| th_drift | at most 1 mV | 1.282 | 1.302 | 1.469 | 2.126 | schematic |
+| th_stress_block | at most 1.5 V | 1.369 | 1.403 | 1.341 | 1.385 | schematic |
+| hold_drift | at most 1 mV | 0.8332 | 3.284 | 2.677 | 1.95 | schematic |
+| common_mode | at most 0 codes | 0 |  |  |  | schematic |
+| preamp_gain | at least 2 | 0.8862 | 0.9158 | 0.8664 | 0.8845 | schematic |
+| latch_delay | at most 0.8 ns | 0.5908 | 0.9267 | 0.942 | 0.3984 | schematic |
+| slice_memory | at most 0.5 mV | 0.834 | 3.125 | 3.512 | 0.2783 | schematic |
+| th_settling | at most 1 mV | 0.9629 | 1.798 | 1.868 | 0.7896 | schematic |
+| ladder_error | at most 2 mV | 1.281 | 1.321 | 1.314 | 1.255 | schematic |
+| ladder_switch | at most 2 % | 0.5417 | 0.5812 | 0.5789 | 0.505 | schematic |
+| nbias_settle | at most 40 ns | 24.18 | 25.28 | 27.58 | 21.54 | schematic |
+| tail_margin | at least 50 mV |  | 124.8 |  |  | schematic |
 
-At ss_cold and ss_hot the latch does not resolve before STROBE falls, so the converter's codes, the
-offset search and the trim search fail there. The offset bench then reads the end of its search range
-in every sample, which signoff reports as an error of the row rather than a sigma. The wake-up row is
-met at every corner, but at the slow corners two wrong VALID codes come before the first correct one,
-which the project's wakeup_codes row catches. The whole run took 33.4 minutes on eight cores
-(208 CPU minutes).
+The wake-up rows at tt (55.4 ns, 0 wrong codes, 0.25 uA in power-down) and ss_cold (57.4 ns, 0 wrong
+codes) come from the same run. Power in uniform mode at 500 MS/s, from the convert bench of that run,
+is 7.20 mW at tt, 5.51 mW at ss_cold, 5.82 mW at ss_hot and 8.78 mW at ff_cold (1.32 V). The
+specification holds power at tt only.
 
-Every figure above is from the schematic: the leaf cells as xschem netlists with junction areas and
-estimated wire capacitance, and the sampler as synthesised kit cells (121 cells, 1236 transistors). No
-block is drawn yet. The specification's rows that are not met, and the parts not built yet, are listed
-in `signoff/pending`, which `make test` prints.
+The converter still carries the first build's comparator. Its degenerated preamp gains about 0.9, so
+the latch offset passes almost whole (offset sigma 7 to 8.5 mV) and the latch resolves too late at the
+slow corners, where 29 and 31 of 32 codes read wrong. The track-and-hold, clock phases and encoder of
+this revision are in the converter and meet their rows except the track-and-hold's own.
+
+### Revised comparator
+
+The revised comparator (per-tap undegenerated preamp pairs with neutralizing dummies, load-conductance
+trim, double-tail latch with its gates equalized from its outputs) is drawn in Magic and judged alone
+in `signoff/slice.toml`, where DRC, LVS, extraction and the planted layout fault pass. On its schematic
+it meets every comparator row of the specification at the sign-off corners (`signoff sim
+revision/comparator_revision.toml slice offset latch_offset`, revision 5df46d2, and development trim
+runs of the same deck):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| slice_decisions | 0 | 0 | 0 | 0 | 0 |
+| preamp_gain | at least 2 | 2.44 | 2.75 | 2.18 | 2.70 |
+| latch_delay | at most 0.8 ns | 0.44 | 0.68 | 0.69 | 0.30 |
+| slice_memory | at most 0.5 mV | 0.02 | 0.11 | 0.03 | 0.01 |
+| offset_sigma, 20 samples | at most 6 mV | 4.18 | | | |
+| latch_offset, 20 samples | at most 4 mV | 3.47 | | | |
+| tail_margin | at least 50 mV | | 73.8 | | |
+| trim_residual, 4 samples | at most 1.5 mV | 0.81 | 0.69 | 0.81 | 0.78 |
+| trim_step, 4 samples | at most 2 mV | 1.49 | 1.21 | 1.55 | 1.40 |
+| trim_range, 4 samples | at least 24 mV | 32.0 | 27.2 | 35.6 | 28.8 |
+
+The trim figures come from runs of `benches/revision/trim.sp` while the revised cells still carried the
+names preamp, latch and comparator; the ff_cold trim run used an earlier version of the deck with more
+bisection steps. The drawn slice misses slice_decisions (1 wrong decision at tt, 4 at ss_cold, 0 at
+ff_cold), because about 60 fF of wiring on each preamp output leaves 12 mV of memory at ss_cold. In the
+converter its schematic read 4 codes wrong at tt and drew 11.4 mW, so it has not replaced the first
+build's comparator there. `make revision` runs its configuration.
+
+### Comparator phases and output timing
+
+From the `clock_phases` and `encoder` benches of the same run, times after the CLK edge named:
+
+| Event | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| CONNECT falls (rising edge) | 0.20 ns | 0.32 ns | 0.32 ns | 0.13 ns |
+| SAMPLE rises (rising edge) | 0.27 ns | 0.45 ns | 0.44 ns | 0.18 ns |
+| STROBE rises (rising edge, fired ticks) | 0.35 ns | 0.56 ns | 0.55 ns | 0.23 ns |
+| SAMPLE falls, sampling instant (falling edge) | 0.28 ns | 0.45 ns | 0.44 ns | 0.18 ns |
+| STROBE falls (falling edge) | 0.38 ns | 0.60 ns | 0.59 ns | 0.25 ns |
+| CONNECT rises (falling edge) | 0.52 ns | 0.82 ns | 0.81 ns | 0.34 ns |
+| CAPTURE rises (rising edge) | 0.51 ns | 0.72 ns | 0.79 ns | 0.36 ns |
+| setup slack at the CODE flip-flops | 1.00 ns | 0.19 ns | 0.27 ns | 1.35 ns |
+| hold slack at the CODE flip-flops | 557 ps | 997 ps | 914 ps | 362 ps |
+
+The slack is taken in simulation from the last change at each CODE flip-flop's D to CAPTURE, less the
+kit Liberty's setup, and from CAPTURE to the next change, less its hold, with latch models of 0.54 ns
+(tt) and 0.86 ns (ss) from STROBE to the T lines.
+
+### Offset breakdown
+
+The breakdown of the offset by device group has not been run. The revised comparator's latch alone
+gives 3.47 mV sigma at its input at tt over 20 samples, against its budget of 4 mV.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the operating range outside the
+sign-off corners. Its results are in `doc/crossings.rst`.
 
 ## Pins
 
@@ -86,48 +166,56 @@ falling CLK edge of a fired period.
 
 ## Running it
 
-The checks need the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Yosys with
-`read_slang`, Icarus Verilog, Python 3 with pip, and `signoff`, the project's sign-off tool. Only a last
-line of SIGNOFF PASS from `signoff` means signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list.
+The checks need the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic,
+Yosys with `read_slang`, Icarus Verilog, Python 3 with pip, and `signoff`, the project's sign-off
+tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
-    make convert    # builds the netlists and converts at tt, printing the code errors and power
-    make test       # builds everything, runs pytest and `signoff run signoff/adc.toml`, prints signoff/pending
+    make convert    # builds the netlists, the sampler and the slice layout, converts at tt and prints the code errors and power
+    make test       # builds everything, runs pytest and `signoff run` on signoff/slice.toml and signoff/adc.toml, prints signoff/pending
 
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` calls
-`make test`.
+`make test`. Outside CI, `make crossings` runs the blocks at the crossings of the operating range and
+`make revision` judges the revised comparator on its schematic.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `cells/` | leaf cells in xschem: track_hold, ladder, bias, preamp, latch, sr_latch, comparator, clock_phases, encoder |
+| `cells/` | leaf cells in xschem: track_hold, ladder, bias, preamp, latch, sr_latch, comparator, clock_phases, encoder, and the revised comparator as slice_comparator with slice_preamp, slice_latch and slice_sr_latch |
 | `spice/` | the comparator array and the top, flash_adc, in hand-written SPICE |
 | `rtl/sampler.sv` | the sampler, synthesised by `make sampler` into kit cells (`build/sampler/sampler.spice`) |
-| `benches/` | ngspice decks, the converter bench fixture and the logic benches |
-| `scripts/` | measurements and the sampler netlist writer, with their tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review record and design failures |
+| `layout/` | the Magic Tcl script that draws slice_comparator, the GDS pass that adds EXTBlock over rppd, and the picture script |
+| `benches/` | ngspice decks, the converter bench fixture, the revised comparator's decks and the logic benches |
+| `scripts/` | measurements, the sampler netlist writer and the results table writer, with their tests in `tests/` |
+| `signoff/` | the sign-off configurations (converter and drawn slice), the locked limits and the pending list |
+| `crossings/`, `revision/` | configurations run outside CI |
+| `doc/` | design review record, design failures, crossings, datasheet and the layout picture |
+
+![slice layout](doc/slice_layout.png)
 
 ## CPU time
 
-CPU time of one run at tt on this machine, one ngspice thread a run, beside the plan's budget. The
-whole-converter benches simulate about 3,700 transistors with the sampler, and run at about 11 s of CPU
-for each active clock period.
+The run of `.ci/run` above took CPU_TOTAL of CPU (user and system, all processes) and WALL_TOTAL of
+wall time on eight cores. The table gives the wall time of one run of each bench at tt in that run,
+one ngspice thread a run, while every core was busy; it is an upper bound of the run's CPU time.
 
-| Bench | Runs in CI | CPU a run, measured | Plan |
+| Bench | Runs in CI | One run at tt | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 13 min | 10 min |
-| wakeup | 4 | 22 min | 6 min |
-| compressive | 1 | 19 min | 5 min |
-| bubble | 1 | 9.4 min | |
-| offset | 81 (20 samples at 4 corners, 1 nominal at ss_cold) | 5 s | 30 s |
-| trim | 20 (4 samples at 4 corners and the nominal runs) | 3.2 min | 3 min |
-| encoder | 4 | 1.8 min | |
-| slice | 4 | 9 s | |
-| track_hold, ladder, bias | 4 each | 3 s or less | |
-| logic | 1 and the planted fault | 1.5 s | 10 min with the flow |
-| model, flow, drawn slice | not built | | 12, 10 and 5 min |
+| convert | 5 (4 corners and 750 MS/s) | 17 min (13.7 min at ss_cold) | 10 min |
+| wakeup | 5 (4 corners and code 3 at ss_cold) | 11 min | 6 min |
+| compressive | 1 | 18 min | 5 min |
+| common_mode | 2 | 10 min | |
+| bubble | 1 | 8.5 min | |
+| trim | 16 (4 samples at 4 corners) | 5 to 6 min | 3 min |
+| offset | 80 (20 samples at 4 corners) | 7 s | 30 s |
+| encoder | 4 | 3.4 min | |
+| track_hold | 4 | 32 s | |
+| clock_phases, slice, ladder, bias | 4 each | 31 s or less | |
+| logic | 1 and its planted fault | seconds | 10 min with the flow |
+| slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | 4 min in all | 5 min |
+| faults | ladder switch (wake-up at tt), LFSR tap, layout | about 11 min | 20 min |
 
-The wake-up and compressive runs are over their budgets because each active period costs about twice the
-plan's estimate, and the wake-up bench holds two releases in one run.
+The converter benches spend about as much time in the 24-tick wait after the power-down release as in
+the samples they check, because the sampler, the clock phases and the encoder run at every tick; the
+convert, wakeup and compressive runs are over their budgets for that reason.
