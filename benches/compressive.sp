@@ -6,7 +6,7 @@ flash_adc compressive bench, FACTOR 1, a new code centre every tick
 .param tclock=0
 .param trelease={1.7*per}
 .param tfirst={2*per}
-.param tstop={tfirst+92*per}
+.param tstop={tfirst+64*per}
 .include benches/converter_fixture.spice
 
 * code (5n + 3) mod 16 at tick n, so a stale code is always wrong

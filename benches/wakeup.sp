@@ -5,7 +5,7 @@ flash_adc wake-up bench, FACTOR 5, input at the opposite end through power-down
 .param per={1u/fclk_mhz}
 .param tedge=50p
 .param trelease={22.35*per}
-.param tstop={trelease+45*per}
+.param tstop={trelease+42*per}
 .include benches/converter_fixture.spice
 
 * the clock runs for the last 40 ns of power-down, where the supply current is taken

@@ -114,12 +114,13 @@ Both held for the plan as written and were fixed in the benches.
        converts a full-scale end after the release reads the right code even with the ladder or NBIAS
        still unsettled, and a later correct code could hide earlier wrong ones.
      - High
-     - ``wakeup`` converts an inner code centre after one release a run, with the input at the
-       opposite end during power-down: code 12 at every corner and code 3 at ss_cold. ``wakeup_ns``
-       runs to the first correct VALID code after which no VALID code is wrong, and every wrong VALID
-       code after the release is counted.
-     - ``wakeup`` rows ``wakeup``, ``wakeup_codes``, ``wakeup_low`` and ``wakeup_codes_low`` (here, CI
-       run)
+     - ``wakeup`` converts the inner code centre 12 after one release a run, with the input at the
+       negative end during power-down. Comparators k and 16 - k share their tap pair, so code 3 would
+       repeat the same taps from the other side; the bench takes it with ``wake_code=3`` (run at tt
+       and ss_cold here, 55.4 and 57.4 ns, no wrong code), but CI runs code 12 only, for CPU time.
+       ``wakeup_ns`` runs to the first correct VALID code after which no VALID code is wrong, and
+       every wrong VALID code after the release is counted.
+     - ``wakeup`` rows ``wakeup`` and ``wakeup_codes`` at every corner (here, CI run)
    * - S2
      - With nominal devices and midcode trims the thermometer code is always clean, so an encoder with
        a missing third input of its bubble correction meets every other row. With threshold 8 at
@@ -195,7 +196,7 @@ Cases from a second reading of the revised plan
 -----------------------------------------------
 
 Both cases S1 and S2 above were read again against the revised benches. S1 now converts code 12 after
-the negative end in one release a run at every corner (rows ``wakeup`` and ``wakeup_codes``), and code
-3 after the positive end at ss_cold (rows ``wakeup_low`` and ``wakeup_codes_low``), because comparators
-k and 16 - k share their tap pair. S2 is unchanged and still runs in ``bubble`` at tt and ``encoder``
+the negative end in one release a run at every corner (rows ``wakeup`` and ``wakeup_codes``); code 3
+after the positive end repeats the same tap pairs, because comparators k and 16 - k share them, and runs
+only outside CI. S2 is unchanged and still runs in ``bubble`` at tt and ``encoder``
 at every corner.

@@ -203,8 +203,8 @@ one ngspice thread a run, while every core was busy; it is an upper bound of the
 | Bench | Runs in CI | One run at tt | Plan |
 |---|---|---|---|
 | convert | 5 (4 corners and 750 MS/s) | 17 min (13.7 min at ss_cold) | 10 min |
-| wakeup | 5 (4 corners and code 3 at ss_cold) | 11 min | 6 min |
-| compressive | 1 | 18 min | 5 min |
+| wakeup | 4 | 11 min (before its end was cut by 3 ticks) | 6 min |
+| compressive | 1 | 18 min (92 ticks; 64 since) | 5 min |
 | common_mode | 2 | 10 min | |
 | bubble | 1 | 8.5 min | |
 | trim | 16 (4 samples at 4 corners) | 5 to 6 min | 3 min |
@@ -214,7 +214,7 @@ one ngspice thread a run, while every core was busy; it is an upper bound of the
 | clock_phases, slice, ladder, bias | 4 each | 31 s or less | |
 | logic | 1 and its planted fault | seconds | 10 min with the flow |
 | slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | 4 min in all | 5 min |
-| faults | ladder switch (wake-up at tt), LFSR tap, layout | about 11 min | 20 min |
+| faults | clock gate polarity (wake-up at tt), LFSR tap, layout | about 11 min | 20 min |
 
 The converter benches spend about as much time in the 24-tick wait after the power-down release as in
 the samples they check, because the sampler, the clock phases and the encoder run at every tick; the
