@@ -196,8 +196,13 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 
 ## CPU time
 
-The run of `.ci/run` above took CPU_TOTAL of CPU (user and system, all processes) and WALL_TOTAL of
-wall time on eight cores. The table gives the wall time of one run of each bench at tt in that run,
+The run of `.ci/run` above took 258 CPU minutes (user and system time of all its processes, measured
+with `/usr/bin/time`) and 51 minutes of wall time on eight cores, while other simulations shared the
+machine. That is over the 240 CPU minutes that a two-core machine allows in the 120-minute limit.
+After that run the compressive run was cut from 92 to 64 ticks, the wake-up runs by three ticks, and
+the code-3 wake-up run left CI, about 18 CPU minutes by the table below, which brings the whole run
+to about the 240-minute bound and no lower. The 16 trim runs, about 88 CPU minutes, are the largest
+share and the next to shorten; they have not been shortened yet. The table gives the wall time of one run of each bench at tt in that run,
 one ngspice thread a run, while every core was busy; it is an upper bound of the run's CPU time.
 
 | Bench | Runs in CI | One run at tt | Plan |
