@@ -4,7 +4,7 @@ flash_adc wake-up bench, FACTOR 5, input at the opposite end through power-down
 .param wake_code=12
 .param per={1u/fclk_mhz}
 .param tedge=50p
-.param trelease={22.35*per}
+.param trelease={32.35*per}
 .param tstop={trelease+42*per}
 .include benches/converter_fixture.spice
 
