@@ -254,5 +254,11 @@ Operating point of the wake-up bench at ss_hot
    corner converged. The wake-up bench now starts from zero with uic. Its 45 ns of power-down settle
    every node, and the largest device voltage in the first 0.2 ns stays at 1.10 V.
 
+Planted power-down fault that moved nothing
+   A first planted fault left the ladder's REFP switch on in power-down. The ladder then draws about
+   20 uA, but from the bench references, not from VDD, so the power-down supply current stayed at
+   0.25 uA and the fault went uncaught. The planted fault now swaps the clock gate's PD input for
+   PD_N, which lets the clock into the sampler and the phases in power-down.
+
 A backslash-newline inside a single-quoted make recipe
    The backslash reached Yosys as a literal character. The Yosys script is kept in a make variable.
