@@ -78,7 +78,13 @@ pending list with its reason.
 | tail_margin | at least 50 mV |  | 124.8 |  |  | schematic |
 
 The wake-up rows at tt (55.4 ns, 0 wrong codes, 0.25 uA in power-down) and ss_cold (57.4 ns, 0 wrong
-codes) come from the same run. Power in uniform mode at 500 MS/s, from the convert bench of that run,
+codes) come from the same run. After the bench was changed to start from zero, with 20 ns of
+power-down before the clock starts, `signoff sim signoff/adc.toml wakeup --corner tt` at revision
+c3bab6f gives 55.4 ns, 0 wrong codes and 1.23 uA in power-down, and an earlier run of the uic deck at
+ss_hot gave 59.4 ns and 0 wrong codes. The power-down figure is higher than the 0.25 uA of the
+operating-point start because the start-up from zero is still settling in the 40 ns window where the
+current is taken. The planted clock-gate fault was checked on a patched clone with the same command:
+637 uA in power-down. Power in uniform mode at 500 MS/s, from the convert bench of that run,
 is 7.20 mW at tt, 5.51 mW at ss_cold, 5.82 mW at ss_hot and 8.78 mW at ff_cold (1.32 V). The
 specification holds power at tt only.
 
