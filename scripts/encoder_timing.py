@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from adc_codes import BenchDataError as TimingError, column, read_wrdata
+
 D_COLUMNS = ["v(xdut.code3_d)", "v(xdut.code2_d)", "v(xdut.code1_d)", "v(xdut.code0_d)"]
 CLOCK_COLUMN = "v(capture)"
 FLOP = "sg13g2_dfrbp_1"
@@ -14,32 +16,6 @@ LIBERTY = {
     "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-
-
-class TimingError(Exception):
-    pass
-
-
-def read_wrdata(path):
-    if not os.path.exists(path):
-        raise TimingError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            values = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise TimingError(f"{path}: unreadable data ({error})") from None
-    if not header or header[0] != "time":
-        raise TimingError(f"{path}: no wrdata header")
-    if values.shape[0] < 2 or values.shape[1] != len(header):
-        raise TimingError(f"{path}: {values.shape[1] if values.size else 0} columns for {len(header)} names")
-    return {name: values[:, index] for index, name in enumerate(header)}
-
-
-def column(data, name):
-    if name not in data:
-        raise TimingError(f"vector {name} missing")
-    return data[name]
 
 
 def crossings(time, signal, level):
