@@ -90,6 +90,21 @@ revision: deps all
 
 .PHONY: deps pytest convert test crossings revision
 
+# offset of the revised comparator by device group at tt, outside CI, about 10 minutes; the netlist
+# copies sit in their own folder because signoff empties its output folder
+BREAKDOWN := build/breakdown
+BREAKDOWN_GROUPS := pairs tails loads latch all
+
+# the tails' run exits non-zero because its samples all agree to the bisection's step
+offset_breakdown: deps netlist
+	$(PYTHON) scripts/offset_breakdown.py netlists $(BREAKDOWN)/netlists
+	for group in $(BREAKDOWN_GROUPS); do \
+	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 || true; done
+	$(SIGNOFF) sim revision/comparator_revision.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
+	$(PYTHON) scripts/offset_breakdown.py table $(BREAKDOWN)
+
+.PHONY: offset_breakdown
+
 # synthesised sampler in ngspice at tt, about 12 minutes
 build/sampler/tt/run.log: benches/sampler_netlist.sp build/sampler/sampler.spice
 	@mkdir -p build/sampler/tt

@@ -6,6 +6,9 @@ flash_adc bubble bench, adjacent thresholds crossed by trim at both ends and mid
 .param tclock=0
 .param trelease={1.7*per}
 .param tfirst={2*per}
+* the input steps 0.5 ns after the rising CLK edge, between two sampling instants at every corner,
+* which fall 0.43 to 1.0 ns after the falling edge
+.param tstep=0.5n
 .param tstop={tfirst+40*per}
 .include benches/converter_fixture.spice
 
@@ -14,8 +17,8 @@ flash_adc bubble bench, adjacent thresholds crossed by trim at both ends and mid
 
 * inputs at code centres 1, 8 and 14, each inside its crossed pair
 .func level(n) {n-3*floor(n/3) < 0.5 ? -162.5m : (n-3*floor(n/3) < 1.5 ? 12.5m : 162.5m)}
-.func tick(t) {floor((t-tfirst)/per)}
-.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+.func tick(t) {floor((t-tfirst-tstep)/per)}
+.func ramp(t) {min(1, (t-tfirst-tstep-tick(t)*per)/tedge)}
 Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
 
 Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)

@@ -6,14 +6,17 @@ flash_adc common-mode bench, uniform mode, every code centre with the input comm
 .param tclock=0
 .param trelease={1.7*per}
 .param tfirst={2*per}
+* the input steps 0.5 ns after the rising CLK edge, between two sampling instants at every corner,
+* which fall 0.43 to 1.0 ns after the falling edge
+.param tstep=0.5n
 .param tstop={tfirst+48*per}
 .include benches/converter_fixture.spice
 
 * code centre n mod 16 at tick n, one LSB up each tick and a full-scale step at the wrap
 .func code(n) {n-16*floor(n/16)}
 .func level(n) {n < 0 ? -187.5m : (code(n)-7.5)*25m}
-.func tick(t) {floor((t-tfirst)/per)}
-.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+.func tick(t) {floor((t-tfirst-tstep)/per)}
+.func ramp(t) {min(1, (t-tfirst-tstep-tick(t)*per)/tedge)}
 Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
 
 Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)

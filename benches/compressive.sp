@@ -6,14 +6,17 @@ flash_adc compressive bench, FACTOR 1, a new code centre every tick
 .param tclock=0
 .param trelease={1.7*per}
 .param tfirst={2*per}
+* the input steps 0.5 ns after the rising CLK edge, between two sampling instants at every corner,
+* which fall 0.43 to 1.0 ns after the falling edge
+.param tstep=0.5n
 .param tstop={tfirst+64*per}
 .include benches/converter_fixture.spice
 
 * code (5n + 3) mod 16 at tick n, so a stale code is always wrong
 .func code(n) {5*n+3-16*floor((5*n+3)/16)}
 .func level(n) {(code(n)-7.5)*25m}
-.func tick(t) {floor((t-tfirst)/per)}
-.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+.func tick(t) {floor((t-tfirst-tstep)/per)}
+.func ramp(t) {min(1, (t-tfirst-tstep-tick(t)*per)/tedge)}
 Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
 
 Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)

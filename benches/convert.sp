@@ -6,14 +6,17 @@ flash_adc convert bench, uniform mode, full-scale step before every code centre
 .param tclock=0
 .param trelease={1.7*per}
 .param tfirst={2*per}
+* the input steps 0.5 ns after the rising CLK edge, between two sampling instants at every corner,
+* which fall 0.43 to 1.0 ns after the falling edge
+.param tstep=0.5n
 .param tstop={tfirst+64*per}
 .include benches/converter_fixture.spice
 
 * even ticks a full-scale end, odd ticks code centre floor(n/2) mod 16
 .func code(n) {floor(n/2)-16*floor(n/32)}
 .func level(n) {n < 0 ? -187.5m : (n-2*floor(n/2) > 0.5 ? (code(n)-7.5)*25m : (code(n) < 8 ? 187.5m : -187.5m))}
-.func tick(t) {floor((t-tfirst)/per)}
-.func ramp(t) {min(1, (t-tfirst-tick(t)*per)/tedge)}
+.func tick(t) {floor((t-tfirst-tstep)/per)}
+.func ramp(t) {min(1, (t-tfirst-tstep-tick(t)*per)/tedge)}
 Bvin vin 0 V = level(tick(time)-1) + (level(tick(time))-level(tick(time)-1))*ramp(time)
 
 Vpd pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)

@@ -255,11 +255,12 @@ let base = zero
 let gain = zero + 1
 let shift = zero
 
-* offsets before trim, all 15 bisected together
+* offsets before trim, all 15 bisected together to 2 mV, which only places the static preamps near
+* their trip points
 let low = zero - 0.032
 let high = zero + 0.032
 let step = 0
-while step lt 9
+while step lt 5
   let middle = (low + high) / 2
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
@@ -475,7 +476,7 @@ end
 let low = zero - 0.004
 let high = zero + 0.004
 let step = 0
-while step lt 7
+while step lt 6
   let middle = (low + high) / 2
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1

@@ -142,6 +142,13 @@ Revised comparator slower in the converter
    converter drew 11.4 mW against 7.1 mW with the first build's comparator. The real phases leave
    CONNECT high only 0.5 ns at ss, less than the slice bench's timing assumed. Open.
 
+Preamp pairs over their offset budget
+   The offset breakdown gives 4.10 mV sigma for the 24/0.2 um input pairs against 3.5 mV. The budget
+   counted the threshold area law only, about 3.56 mV for the four devices, while the kit also draws
+   each instance's length with a fixed 2 nm sigma, which moves Vgs by 0.89 mV at L = 0.2 um and 0.28 mV
+   at 0.3 um. The total of 4.20 mV still meets the specification's 6 mV, so the pairs stay at 0.2 um
+   for their gain and speed.
+
 Slice layout
 ------------
 
@@ -171,11 +178,21 @@ Stacking and via rules
    left metal2 and metal3 minimum-area errors. The tap reaches the slice edge and the vias are offset.
 
 Memory of the drawn slice at ss_cold
-   With about 60 fF of wiring on each preamp output against about 4 kOhm of load, the latch gates sit
-   33 mV off after a -FS sample at ss_cold, where the schematic gives 1 mV, so the drawn slice decides
-   wrongly at tt (1), ss_cold (4) and ss_hot (3). A first layout gave 2, 4 and 6 wrong decisions, the
-   clustered trim switches 1, 4 and 3. The outputs need about 25 fF, which takes a rebuilt input-pair
-   region. Open.
+   With about 60 fF of wiring on each preamp output against about 4 kOhm of load, the latch gates sat
+   33 mV off after a -FS sample at ss_cold, where the schematic gives 1 mV, so the drawn slice decided
+   wrongly at tt (1), ss_cold (4) and ss_hot (3). The drains of the four quads now meet on metal4
+   lines across each device row and leave on one metal5 column per output, and each output runs on its
+   own metal5 line to the latch, which brought the outputs to 40 fF and tt to no wrong decision.
+   ss_cold (4, 11.2 mV of memory) and ss_hot (3) did not move. Extracted netlists with the output
+   wiring scaled to 25 fF and even 12 fF still gave 4 errors at ss_cold, while the wiring of the latch
+   gate nodes (about 16 fF each) scaled to 20 percent brought the memory to 0.37 mV, and the 28 fF of
+   the Q track, which runs 167 um to the slice edge, delays Q after full-scale steps. The gate-node
+   routing and the Q route are the next fix. Open.
+
+Junction area on the neutralizing dummies
+   Magic writes the whole metal1 area of the output net as the source junction of one finger of each
+   neutralizing dummy (MNA, MNB), whose source and drain share that net. This adds about 15 fF of
+   junction capacitance per output in the extracted netlist that is not in the layout.
 
 Converter
 ---------
@@ -189,6 +206,17 @@ Outer codes wrong after full-scale steps at tt
    still recovering at the STROBE edge, with the wrong sign. STROBE now follows the hold edge through a
    dlygate4sd2 in place of a buf_1, about 0.12 ns later, which leaves the latch about 0.15 ns before
    STROBE falls at tt. The convert bench then reads every code right at tt.
+
+Slow corners read the wrong sample
+   With the revised phases, convert read 29 and 31 of 32 codes wrong at ss_cold and ss_hot. The
+   internal clock passes the PD gate, the clock buffer and four gates to SAMPLE, so the switch opens
+   0.43 ns after the falling CLK edge at ff_cold, 0.64 ns at tt and 1.0 ns at ss. The bench stepped the
+   input at the rising CLK edge, which at ss is the sampling instant itself, and it read CODE 1.5 ns
+   after the rising edge that loads it, while CODE settles 1.65 ns after that edge at ss_hot. The input
+   now steps 0.5 ns after the rising edge, between two sampling instants at every corner, and the codes
+   are read where a flip-flop on CLK takes them, just before the next rising edge. One code stays wrong
+   at each slow corner, comparator 1 after two full-scale samples of the other sign, which is the first
+   build's comparator memory (slice_decisions).
 
 Clock phases and encoder
 ------------------------

@@ -301,7 +301,7 @@ proc onto {x name} {
 }
 
 # the two tracks of a differential pair run equally far
-set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN p.DN p.DP p.INP p.INN p.REFP p.REFN p.SA p.SB}
+set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN p.INP p.INN p.REFP p.REFN p.SA p.SB}
 
 proc finish_tracks {} {
     global tracky trackx tracklayer pairs
@@ -384,8 +384,8 @@ proc inputs {x} {
 
     # gate capacitors from each input to the opposite output
     foreach {name gate drain} {mna INP DP mnb INN DN} {
-        hook $name d OUT$drain p.$drain
-        hook $name s OUT$drain p.$drain
+        gather $name d $drain
+        gather $name s $drain
         ghook $name $gate p.$gate [expr {$name eq "mna" ? "l" : "r"}]
     }
     foreach name {mta0 mta1} {
@@ -402,10 +402,10 @@ proc inputs {x} {
         set source [string toupper S$pair]
         foreach unit {a b c d} {
             set side [expr {$unit eq "a" || $unit eq "c" ? "l" : "r"}]
-            hook m$pair$first$unit d $dfirst p.$dfirst
+            gather m$pair$first$unit d $dfirst
             hook m$pair$first$unit s $source p.$source
             ghook m$pair$first$unit $gfirst p.$gfirst $side
-            hook m$pair$second$unit d $dsecond p.$dsecond
+            gather m$pair$second$unit d $dsecond
             hook m$pair$second$unit s $source p.$source
             ghook m$pair$second$unit $gsecond p.$gsecond $side
         }
@@ -421,6 +421,49 @@ proc inputs {x} {
         }
     }
     return $x
+}
+
+# output lines: the drains of each row meet on a metal4 line across the row, and one metal5
+# column per output joins the two rows and turns toward the latch, far from wide metal and
+# from the other output
+set drainy(DP,low) 3.0
+set drainy(DN,low) 5.5
+set drainy(DN,high) 16.7
+set drainy(DP,high) 18.3
+set outy(DP) 26.0
+set outy(DN) 29.8
+
+proc gather {name term net} {
+    global dev drainy drainx
+    set row [expr {$dev($name,side) eq "t" ? "low" : "high"}]
+    foreach sx [strips_of $name $term] {
+        stack $sx $drainy($net,$row)
+        lappend drainx($net,$row) $sx
+    }
+}
+
+# a metal4 column from y0 up to a metal5 output line at x
+proc up_to_line {net x y0 line} {
+    global outy
+    rect metal4 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$outy($line) + 0.15}]
+    via4 $x $outy($line)
+    note_vertical m4:$net $x $y0 $outy($line)
+}
+
+proc output_lines {xdn xdp ends} {
+    global drainy drainx outy
+    foreach net {DN DP} x [list $xdn $xdp] {
+        foreach row {low high} {
+            set xs [concat $drainx($net,$row) $x]
+            set y $drainy($net,$row)
+            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+            via4 $x $y
+        }
+        set end [dict get $ends $net]
+        rect metal5 [expr {$x - 0.15}] [expr {$drainy($net,low) - 0.15}] [expr {$x + 0.15}] [expr {$outy($net) + 0.15}]
+        rect metal5 [expr {$x - 0.15}] [expr {$outy($net) - 0.15}] [expr {$end + 0.15}] [expr {$outy($net) + 0.15}]
+    }
 }
 
 proc latch_tracks {} {
@@ -717,15 +760,10 @@ proc strap {string x0 x1 yh top} {
 # output cluster: the fixed loads, the ten tap switches and the risers to the latch tracks,
 # kept within a few microns so that OUTP and OUTN carry little wiring
 proc cluster {x} {
-    global size yp height rail tracky trackx gap switch_well dev
+    global size yp height rail tracky trackx gap switch_well dev outy
     set hf [head rppd fixed]
     set ytop [expr {$yp - 0.9}]
     set yfoot [expr {$ytop - 2 * $hf}]
-
-    # input drains up to the latch inputs
-    riser OUTP [expr {$x + 0.4}] $tracky(p.DP) $tracky(PREP) {p.DP PREP}
-    riser OUTN [expr {$x + 1.0}] $tracky(p.DN) $tracky(PREN) {p.DN PREN}
-    lappend trackx(l.VSS6) $x
 
     # switches, mirrored about the cluster's centre
     set xs [expr {$x + 3.8}]
@@ -743,20 +781,19 @@ proc cluster {x} {
         ghook sn$k GN$k GN$k r
     }
 
-    # one way down from the drains to the latch tracks, beside the widest switches
-    set xp [expr {[lindex $dev(sp3,strips) end] + 0.52}]
-    riser OUTP $xp $tracky(PREP) $tracky(OUTP) {PREP OUTP}
-    set xn [expr {[lindex $dev(sn3,strips) 0] - 0.52}]
-    riser OUTN $xn $tracky(PREN) $tracky(OUTN) {PREN OUTN}
+    # the widest switches' drain columns reach up to the output lines
+    via4 [lindex [strips_of sp4 d] 0] $outy(DP)
+    up_to_line OUTN [lindex [strips_of sn4 d] 0] [expr {$dev(sn4,d0) + 0.5}] DN
 
     # fixed loads beside the switches, heads to the VDD rail and feet to the output tracks
-    foreach {name xr out} [list rlp [expr {$xs - 1.8}] PREP rln [expr {$xe + 1.8}] PREN] {
+    foreach {name xr out} [list rlp [expr {$xs - 1.8}] DP rln [expr {$xe + 1.8}] DN] {
         res $name rppd fixed $xr [expr {$ytop - $hf}]
         rect metal1 [expr {$xr - 0.3}] [expr {$ytop - 0.15}] [expr {$xr + 0.3}] [expr {$height - $rail}]
-        rect metal2 [expr {$xr - 0.1}] $yfoot [expr {$xr + 0.1}] $tracky($out)
-        via2 $xr $tracky($out)
-        note_vertical $out $xr $yfoot $tracky($out)
-        lappend trackx($out) $xr
+        rect metal2 [expr {$xr - 0.1}] $yfoot [expr {$xr + 0.1}] [expr {$yfoot + 0.55}]
+        via2 $xr [expr {$yfoot + 0.4}]
+        rect metal3 [expr {$xr - 0.13}] [expr {$yfoot + 0.25}] [expr {$xr + 0.13}] [expr {$yfoot + 0.95}]
+        via3 $xr [expr {$yfoot + 0.8}]
+        up_to_line OUT$out $xr [expr {$yfoot + 0.65}] $out
     }
     return [expr {$xe + 3.0}]
 }
@@ -846,10 +883,9 @@ box 0 0 0 0
 set xl 0.0
 
 if {[catch {
-    # tracks of the input pairs, each drain track between two quiet ones
+    # tracks of the input pairs; the drains stay out of this channel
     lassign $size(unit) w l nf
-    # a free height on the far side of each drain track, to keep the outputs' wiring light
-    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.free1 p.DN p.VSS p.DP p.free2 p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
+    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.VSS p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
 
     # tracks that run through several regions
     tracks {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIGNB} 4.0 0.55
@@ -888,6 +924,12 @@ if {[catch {
     set x [latch [expr {$x + 2.0}]]
     shared STROBE [expr {$x + 0.6}] STROBE metal4
     shared CONNECT [expr {$x + 1.4}] CONNECT metal4
+    set centre [expr {([lindex $dev(xa2,strips) end] + [lindex $dev(xb1,strips) 0]) / 2.0}]
+    set mswp_source [lindex [strips_of mswp s] 0]
+    set mswn_source [lindex [strips_of mswn s] 0]
+    via4 $mswp_source $outy(DP)
+    up_to_line PREN $mswn_source [expr {$dev(mswn,d0) + 0.5}] DN
+    output_lines [expr {$centre - 2.6}] [expr {$centre + 2.6}] [list DN $mswn_source DP $mswp_source]
     set x [sr_latch [expr {$x + 2.6}]]
     set xband $x
     set x [band $x]

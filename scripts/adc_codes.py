@@ -10,11 +10,11 @@ BITS = 4
 LSB = FULL_SCALE / 2**BITS
 
 CODE_COLUMNS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-# CAPTURE loads a sample at the rising CLK edge 1.5 periods after its sampling instant. The outputs
-# are read three quarters of a period after that edge, because CAPTURE itself lags the edge by up
-# to 0.8 ns at the slow corners.
+# CAPTURE loads a sample at the rising CLK edge 1.5 periods after its sampling instant, and CODE
+# settles up to 1.7 ns after that edge at the slow corners. The outputs are read as a flip-flop on
+# CLK would take them, at the next rising edge less a setup of 0.05 period.
 LATENCY = 1.5
-READ_AFTER = LATENCY + 0.75
+READ_AFTER = LATENCY + 0.95
 FIRE_COLUMN = "v(xadc.fire)"
 
 
@@ -79,7 +79,7 @@ def samples(data, vdd):
     """One row per clock period: sampling instant, input, FIRE, VALID and CODE of that sample.
 
     The sample is taken at the falling CLK edge and CAPTURE loads it at the second rising edge
-    after, so the outputs are read 2.25 periods after the sampling instant.
+    after, so the outputs are read just before the rising edge 2.5 periods after the sampling instant.
     """
     time = data["time"]
     clock = column(data, "v(clk)")

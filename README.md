@@ -144,8 +144,26 @@ kit Liberty's setup, and from CAPTURE to the next change, less its hold, with la
 
 ### Offset breakdown
 
-The breakdown of the offset by device group has not been run. The revised comparator's latch alone
-gives 3.47 mV sigma at its input at tt over 20 samples, against its budget of 4 mV.
+The revised comparator's offset was split by device group with `make offset_breakdown`: 20 samples at
+tt on the schematic, with the seeds of the full run, and mismatch on one group at a time. Each
+instance outside the group gets `mm_ok=0` and a twin on ground that takes its random draws, so every
+group run sees the same 20 dies. The groups' offsets add to the all-groups run within 0.12 mV in every
+sample.
+
+| Group | Sigma at tt | Budget |
+|---|---|---|
+| preamp input pairs and neutralizing dummies | 4.10 mV | 3.5 mV |
+| preamp tails | below 0.06 mV (every sample alike) | |
+| loads, trim branches, trim switches and decode | 0.52 mV | 1.2 mV |
+| latch and SR latch | 2.15 mV | 2.0 mV |
+| all four groups | 4.20 mV | 4.2 mV |
+| every device, bias included | 4.18 mV | |
+
+The pairs exceed their share because the budget counted only the threshold area law. The kit also
+draws each instance's length with a fixed 2 nm sigma, which at L = 0.2 um moves Vgs by 0.89 mV per
+device. Independent groups would give about 4.55 mV; these 20 samples give 4.20 mV, within the
+specification's 6 mV either way. The latch's own offset at its input is 3.47 mV sigma at tt over 20
+samples, against its budget of 4 mV.
 
 ### Crossings
 
