@@ -84,11 +84,7 @@ test: deps all pytest
 crossings: deps all
 	$(SIGNOFF) run crossings/adc_crossings.toml --out build/signoff/crossings
 
-# the revised comparator on its schematic, outside CI until it joins the converter
-revision: deps all
-	$(SIGNOFF) run revision/comparator_revision.toml --out build/signoff/revision
-
-.PHONY: deps pytest convert test crossings revision
+.PHONY: deps pytest convert test crossings
 
 # offset of the revised comparator by device group at tt, outside CI, about 10 minutes; the netlist
 # copies sit in their own folder because signoff empties its output folder
@@ -100,7 +96,7 @@ offset_breakdown: deps netlist
 	$(PYTHON) scripts/offset_breakdown.py netlists $(BREAKDOWN)/netlists
 	for group in $(BREAKDOWN_GROUPS); do \
 	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 || true; done
-	$(SIGNOFF) sim revision/comparator_revision.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
+	$(SIGNOFF) sim signoff/adc.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
 	$(PYTHON) scripts/offset_breakdown.py table $(BREAKDOWN)
 
 .PHONY: offset_breakdown

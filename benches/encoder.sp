@@ -107,7 +107,7 @@ vd15 d15 0 pwl(0 0 4.025n 0 4.075n {vdd} 6.025n {vdd} 6.075n 0 8.025n 0 8.075n {
 .subckt comparator_model d decide t vdd vss bench
 xset set decide d bench vss sg13g2_and2_1
 xreset reset d decide bench vss sg13g2_nor2b_1
-xsr vdd vss set reset t sr_latch
+xsr vdd vss set reset t slice_sr_latch
 cwire t vss 5f
 .ends
 xc1 d1 decide t1 vdd 0 bench comparator_model

@@ -1,6 +1,14 @@
 comparator 15 offset: bisection on the input, one decision a transient
 .param delta=0 tedge=50p
 
+* phases after the rising clock edge, from the clock_phases runs at tt, ss and ff
+.param slow={vdd < 1.15}
+.param fast={vdd > 1.25}
+.param connect_fall={slow ? 0.32n : fast ? 0.13n : 0.20n}
+.param strobe_rise={slow ? 0.56n : fast ? 0.23n : 0.35n}
+.param decide={strobe_rise + 0.95n}
+vdecide decide_at 0 {decide * 1e9}
+
 * supplies, the drivers have their own
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,9 +34,9 @@ rinn heldn inn 100
 chp inp vss 0.45p
 chn inn vss 0.45p
 
-* connected from the start, CONNECT falls at 0.3 ns and STROBE rises 50 ps later
-vconnect connect_src 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0)
-vstrobe strobe_src 0 pwl(0 0 0.35n 0 {0.35n+tedge} {vdd})
+* connected from the start, CONNECT falls and STROBE rises as after a rising clock edge
+vconnect connect_src 0 pwl(0 {vdd} {connect_fall} {vdd} {connect_fall + tedge} 0)
+vstrobe strobe_src 0 pwl(0 0 {strobe_rise} 0 {strobe_rise + tedge} {vdd})
 rconnect connect_src connect 100
 rstrobe strobe_src strobe 100
 
@@ -36,28 +44,31 @@ rstrobe strobe_src strobe 100
 vtrim5 trim5 0 {vdd}
 vtrim trim0 0 0
 
-xdut vdd vss inp inn refp refn nbias trim5 trim0 trim0 trim0 trim0 trim0 strobe connect q comparator
+xdut vdd vss inp inn refp refn nbias trim5 trim0 trim0 trim0 trim0 trim0 strobe connect q slice_comparator
 xload qb q vdd vss sg13g2_inv_1
 
 .control
-save v(q) v(vdd)
+save v(q) v(vdd) v(decide_at)
 
 * saturation margin of the lower tail at the threshold
 op
-let vds_a = @n.xdut.x1.xm4.nsg13_lv_nmos[vds]
-let vds_b = @n.xdut.x1.xm8.nsg13_lv_nmos[vds]
-let sat_a = @n.xdut.x1.xm4.nsg13_lv_nmos[vdss]
-let sat_b = @n.xdut.x1.xm8.nsg13_lv_nmos[vdss]
+let vds_a = @n.xdut.x1.xmta1.nsg13_lv_nmos[vds]
+let vds_b = @n.xdut.x1.xmtb1.nsg13_lv_nmos[vds]
+let sat_a = @n.xdut.x1.xmta1.nsg13_lv_nmos[vdss]
+let sat_b = @n.xdut.x1.xmtb1.nsg13_lv_nmos[vdss]
 let margin = vds_a - sat_a
 if (vds_b - sat_b) lt margin
   let margin = vds_b - sat_b
 end
 let supply = v(vdd)
+let decide_at = v(decide_at) * 1e-9
 
 * bisection, Q high means the input lies above the threshold
 setplot const
 let tail_margin_mv = 1e3 * op1.margin
 let half = op1.supply / 2
+let decide = op1.decide_at
+let stop = decide + 0.05n
 let low = -0.032
 let high = 0.032
 let step = 0
@@ -65,8 +76,9 @@ while step lt 10
   let middle = (low + high) / 2
   alterparam delta = $&middle
   reset
-  tran 10p 1.3n
-  meas tran decision find v(q) at=1.25n
+  tran 10p $&stop
+  let decide_now = const.decide
+  meas tran decision find v(q) at=$&decide_now
   if decision gt const.half
     let const.high = const.middle
   else

@@ -62,21 +62,21 @@ ibias VDRV IBIAS 50u
 xbias VDD VSS IBIAS VSS NBIAS bias
 
 * the fifteen preamps, active throughout, trim at 100000
-xpre1 VDD VSS HOLDP HOLDN TAP1 TAP15 NBIAS VDD VSS VSS VSS VSS VSS OUTP1 OUTN1 preamp
-xpre2 VDD VSS HOLDP HOLDN TAP2 TAP14 NBIAS VDD VSS VSS VSS VSS VSS OUTP2 OUTN2 preamp
-xpre3 VDD VSS HOLDP HOLDN TAP3 TAP13 NBIAS VDD VSS VSS VSS VSS VSS OUTP3 OUTN3 preamp
-xpre4 VDD VSS HOLDP HOLDN TAP4 TAP12 NBIAS VDD VSS VSS VSS VSS VSS OUTP4 OUTN4 preamp
-xpre5 VDD VSS HOLDP HOLDN TAP5 TAP11 NBIAS VDD VSS VSS VSS VSS VSS OUTP5 OUTN5 preamp
-xpre6 VDD VSS HOLDP HOLDN TAP6 TAP10 NBIAS VDD VSS VSS VSS VSS VSS OUTP6 OUTN6 preamp
-xpre7 VDD VSS HOLDP HOLDN TAP7 TAP9 NBIAS VDD VSS VSS VSS VSS VSS OUTP7 OUTN7 preamp
-xpre8 VDD VSS HOLDP HOLDN TAP8 TAP8 NBIAS VDD VSS VSS VSS VSS VSS OUTP8 OUTN8 preamp
-xpre9 VDD VSS HOLDP HOLDN TAP9 TAP7 NBIAS VDD VSS VSS VSS VSS VSS OUTP9 OUTN9 preamp
-xpre10 VDD VSS HOLDP HOLDN TAP10 TAP6 NBIAS VDD VSS VSS VSS VSS VSS OUTP10 OUTN10 preamp
-xpre11 VDD VSS HOLDP HOLDN TAP11 TAP5 NBIAS VDD VSS VSS VSS VSS VSS OUTP11 OUTN11 preamp
-xpre12 VDD VSS HOLDP HOLDN TAP12 TAP4 NBIAS VDD VSS VSS VSS VSS VSS OUTP12 OUTN12 preamp
-xpre13 VDD VSS HOLDP HOLDN TAP13 TAP3 NBIAS VDD VSS VSS VSS VSS VSS OUTP13 OUTN13 preamp
-xpre14 VDD VSS HOLDP HOLDN TAP14 TAP2 NBIAS VDD VSS VSS VSS VSS VSS OUTP14 OUTN14 preamp
-xpre15 VDD VSS HOLDP HOLDN TAP15 TAP1 NBIAS VDD VSS VSS VSS VSS VSS OUTP15 OUTN15 preamp
+xpre1 VDD VSS HOLDP HOLDN TAP1 TAP15 NBIAS VDD VSS VSS VSS VSS VSS OUTP1 OUTN1 slice_preamp
+xpre2 VDD VSS HOLDP HOLDN TAP2 TAP14 NBIAS VDD VSS VSS VSS VSS VSS OUTP2 OUTN2 slice_preamp
+xpre3 VDD VSS HOLDP HOLDN TAP3 TAP13 NBIAS VDD VSS VSS VSS VSS VSS OUTP3 OUTN3 slice_preamp
+xpre4 VDD VSS HOLDP HOLDN TAP4 TAP12 NBIAS VDD VSS VSS VSS VSS VSS OUTP4 OUTN4 slice_preamp
+xpre5 VDD VSS HOLDP HOLDN TAP5 TAP11 NBIAS VDD VSS VSS VSS VSS VSS OUTP5 OUTN5 slice_preamp
+xpre6 VDD VSS HOLDP HOLDN TAP6 TAP10 NBIAS VDD VSS VSS VSS VSS VSS OUTP6 OUTN6 slice_preamp
+xpre7 VDD VSS HOLDP HOLDN TAP7 TAP9 NBIAS VDD VSS VSS VSS VSS VSS OUTP7 OUTN7 slice_preamp
+xpre8 VDD VSS HOLDP HOLDN TAP8 TAP8 NBIAS VDD VSS VSS VSS VSS VSS OUTP8 OUTN8 slice_preamp
+xpre9 VDD VSS HOLDP HOLDN TAP9 TAP7 NBIAS VDD VSS VSS VSS VSS VSS OUTP9 OUTN9 slice_preamp
+xpre10 VDD VSS HOLDP HOLDN TAP10 TAP6 NBIAS VDD VSS VSS VSS VSS VSS OUTP10 OUTN10 slice_preamp
+xpre11 VDD VSS HOLDP HOLDN TAP11 TAP5 NBIAS VDD VSS VSS VSS VSS VSS OUTP11 OUTN11 slice_preamp
+xpre12 VDD VSS HOLDP HOLDN TAP12 TAP4 NBIAS VDD VSS VSS VSS VSS VSS OUTP12 OUTN12 slice_preamp
+xpre13 VDD VSS HOLDP HOLDN TAP13 TAP3 NBIAS VDD VSS VSS VSS VSS VSS OUTP13 OUTN13 slice_preamp
+xpre14 VDD VSS HOLDP HOLDN TAP14 TAP2 NBIAS VDD VSS VSS VSS VSS VSS OUTP14 OUTN14 slice_preamp
+xpre15 VDD VSS HOLDP HOLDN TAP15 TAP1 NBIAS VDD VSS VSS VSS VSS VSS OUTP15 OUTN15 slice_preamp
 
 .control
 save v(sample) v(inp) v(inn) v(holdp) v(holdn) v(pd) v(vdd) v(xth.gate_p) v(xth.gate_n)

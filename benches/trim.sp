@@ -1,6 +1,14 @@
 comparator array trim: offsets before trim, trim steps from static preamps, codes from decisions, residual after trim
 .param tedge=50p
 
+* phases after the rising clock edge, from the clock_phases runs at tt, ss and ff
+.param slow={vdd < 1.15}
+.param fast={vdd > 1.25}
+.param connect_fall={slow ? 0.32n : fast ? 0.13n : 0.20n}
+.param strobe_rise={slow ? 0.56n : fast ? 0.23n : 0.35n}
+.param decide={strobe_rise + 0.95n}
+vdecide decide_at 0 {decide * 1e9}
+
 * supplies, the drivers have their own
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -19,11 +27,11 @@ ibias drive ibias 50u
 rbias drive ibias 1meg
 xbias vdd vss ibias pd nbias bias
 
-* connected from the start, CONNECT falls at 0.3 ns and STROBE rises 50 ps later
-vconnect connect_src 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0)
-vstrobe strobe_src 0 pwl(0 0 0.35n 0 {0.35n+tedge} {vdd})
-rconnect connect_src connect 50
-rstrobe strobe_src strobe 50
+* connected from the start, CONNECT falls and STROBE rises as after a rising clock edge
+vconnect connect_src 0 pwl(0 {vdd} {connect_fall} {vdd} {connect_fall + tedge} 0)
+vstrobe strobe_src 0 pwl(0 0 {strobe_rise} 0 {strobe_rise + tedge} {vdd})
+rconnect connect_src connect 100
+rstrobe strobe_src strobe 100
 
 * comparators, each with its own input at its own threshold and its own trim pins
 vinp1 heldp1 0 0.662500
@@ -38,7 +46,7 @@ vtrim2c1 trim2c1 0 0
 vtrim3c1 trim3c1 0 0
 vtrim4c1 trim4c1 0 0
 vtrim5c1 trim5c1 0 {vdd}
-xcomparator1 vdd vss inp1 inn1 tap1 tap15 nbias trim5c1 trim4c1 trim3c1 trim2c1 trim1c1 trim0c1 strobe connect q1 comparator
+xcomparator1 vdd vss inp1 inn1 tap1 tap15 nbias trim5c1 trim4c1 trim3c1 trim2c1 trim1c1 trim0c1 strobe connect q1 slice_comparator
 xload1 qb1 q1 vdd vss sg13g2_inv_1
 vinp2 heldp2 0 0.675000
 vinn2 heldn2 0 0.825000
@@ -52,7 +60,7 @@ vtrim2c2 trim2c2 0 0
 vtrim3c2 trim3c2 0 0
 vtrim4c2 trim4c2 0 0
 vtrim5c2 trim5c2 0 {vdd}
-xcomparator2 vdd vss inp2 inn2 tap2 tap14 nbias trim5c2 trim4c2 trim3c2 trim2c2 trim1c2 trim0c2 strobe connect q2 comparator
+xcomparator2 vdd vss inp2 inn2 tap2 tap14 nbias trim5c2 trim4c2 trim3c2 trim2c2 trim1c2 trim0c2 strobe connect q2 slice_comparator
 xload2 qb2 q2 vdd vss sg13g2_inv_1
 vinp3 heldp3 0 0.687500
 vinn3 heldn3 0 0.812500
@@ -66,7 +74,7 @@ vtrim2c3 trim2c3 0 0
 vtrim3c3 trim3c3 0 0
 vtrim4c3 trim4c3 0 0
 vtrim5c3 trim5c3 0 {vdd}
-xcomparator3 vdd vss inp3 inn3 tap3 tap13 nbias trim5c3 trim4c3 trim3c3 trim2c3 trim1c3 trim0c3 strobe connect q3 comparator
+xcomparator3 vdd vss inp3 inn3 tap3 tap13 nbias trim5c3 trim4c3 trim3c3 trim2c3 trim1c3 trim0c3 strobe connect q3 slice_comparator
 xload3 qb3 q3 vdd vss sg13g2_inv_1
 vinp4 heldp4 0 0.700000
 vinn4 heldn4 0 0.800000
@@ -80,7 +88,7 @@ vtrim2c4 trim2c4 0 0
 vtrim3c4 trim3c4 0 0
 vtrim4c4 trim4c4 0 0
 vtrim5c4 trim5c4 0 {vdd}
-xcomparator4 vdd vss inp4 inn4 tap4 tap12 nbias trim5c4 trim4c4 trim3c4 trim2c4 trim1c4 trim0c4 strobe connect q4 comparator
+xcomparator4 vdd vss inp4 inn4 tap4 tap12 nbias trim5c4 trim4c4 trim3c4 trim2c4 trim1c4 trim0c4 strobe connect q4 slice_comparator
 xload4 qb4 q4 vdd vss sg13g2_inv_1
 vinp5 heldp5 0 0.712500
 vinn5 heldn5 0 0.787500
@@ -94,7 +102,7 @@ vtrim2c5 trim2c5 0 0
 vtrim3c5 trim3c5 0 0
 vtrim4c5 trim4c5 0 0
 vtrim5c5 trim5c5 0 {vdd}
-xcomparator5 vdd vss inp5 inn5 tap5 tap11 nbias trim5c5 trim4c5 trim3c5 trim2c5 trim1c5 trim0c5 strobe connect q5 comparator
+xcomparator5 vdd vss inp5 inn5 tap5 tap11 nbias trim5c5 trim4c5 trim3c5 trim2c5 trim1c5 trim0c5 strobe connect q5 slice_comparator
 xload5 qb5 q5 vdd vss sg13g2_inv_1
 vinp6 heldp6 0 0.725000
 vinn6 heldn6 0 0.775000
@@ -108,7 +116,7 @@ vtrim2c6 trim2c6 0 0
 vtrim3c6 trim3c6 0 0
 vtrim4c6 trim4c6 0 0
 vtrim5c6 trim5c6 0 {vdd}
-xcomparator6 vdd vss inp6 inn6 tap6 tap10 nbias trim5c6 trim4c6 trim3c6 trim2c6 trim1c6 trim0c6 strobe connect q6 comparator
+xcomparator6 vdd vss inp6 inn6 tap6 tap10 nbias trim5c6 trim4c6 trim3c6 trim2c6 trim1c6 trim0c6 strobe connect q6 slice_comparator
 xload6 qb6 q6 vdd vss sg13g2_inv_1
 vinp7 heldp7 0 0.737500
 vinn7 heldn7 0 0.762500
@@ -122,7 +130,7 @@ vtrim2c7 trim2c7 0 0
 vtrim3c7 trim3c7 0 0
 vtrim4c7 trim4c7 0 0
 vtrim5c7 trim5c7 0 {vdd}
-xcomparator7 vdd vss inp7 inn7 tap7 tap9 nbias trim5c7 trim4c7 trim3c7 trim2c7 trim1c7 trim0c7 strobe connect q7 comparator
+xcomparator7 vdd vss inp7 inn7 tap7 tap9 nbias trim5c7 trim4c7 trim3c7 trim2c7 trim1c7 trim0c7 strobe connect q7 slice_comparator
 xload7 qb7 q7 vdd vss sg13g2_inv_1
 vinp8 heldp8 0 0.750000
 vinn8 heldn8 0 0.750000
@@ -136,7 +144,7 @@ vtrim2c8 trim2c8 0 0
 vtrim3c8 trim3c8 0 0
 vtrim4c8 trim4c8 0 0
 vtrim5c8 trim5c8 0 {vdd}
-xcomparator8 vdd vss inp8 inn8 tap8 tap8 nbias trim5c8 trim4c8 trim3c8 trim2c8 trim1c8 trim0c8 strobe connect q8 comparator
+xcomparator8 vdd vss inp8 inn8 tap8 tap8 nbias trim5c8 trim4c8 trim3c8 trim2c8 trim1c8 trim0c8 strobe connect q8 slice_comparator
 xload8 qb8 q8 vdd vss sg13g2_inv_1
 vinp9 heldp9 0 0.762500
 vinn9 heldn9 0 0.737500
@@ -150,7 +158,7 @@ vtrim2c9 trim2c9 0 0
 vtrim3c9 trim3c9 0 0
 vtrim4c9 trim4c9 0 0
 vtrim5c9 trim5c9 0 {vdd}
-xcomparator9 vdd vss inp9 inn9 tap9 tap7 nbias trim5c9 trim4c9 trim3c9 trim2c9 trim1c9 trim0c9 strobe connect q9 comparator
+xcomparator9 vdd vss inp9 inn9 tap9 tap7 nbias trim5c9 trim4c9 trim3c9 trim2c9 trim1c9 trim0c9 strobe connect q9 slice_comparator
 xload9 qb9 q9 vdd vss sg13g2_inv_1
 vinp10 heldp10 0 0.775000
 vinn10 heldn10 0 0.725000
@@ -164,7 +172,7 @@ vtrim2c10 trim2c10 0 0
 vtrim3c10 trim3c10 0 0
 vtrim4c10 trim4c10 0 0
 vtrim5c10 trim5c10 0 {vdd}
-xcomparator10 vdd vss inp10 inn10 tap10 tap6 nbias trim5c10 trim4c10 trim3c10 trim2c10 trim1c10 trim0c10 strobe connect q10 comparator
+xcomparator10 vdd vss inp10 inn10 tap10 tap6 nbias trim5c10 trim4c10 trim3c10 trim2c10 trim1c10 trim0c10 strobe connect q10 slice_comparator
 xload10 qb10 q10 vdd vss sg13g2_inv_1
 vinp11 heldp11 0 0.787500
 vinn11 heldn11 0 0.712500
@@ -178,7 +186,7 @@ vtrim2c11 trim2c11 0 0
 vtrim3c11 trim3c11 0 0
 vtrim4c11 trim4c11 0 0
 vtrim5c11 trim5c11 0 {vdd}
-xcomparator11 vdd vss inp11 inn11 tap11 tap5 nbias trim5c11 trim4c11 trim3c11 trim2c11 trim1c11 trim0c11 strobe connect q11 comparator
+xcomparator11 vdd vss inp11 inn11 tap11 tap5 nbias trim5c11 trim4c11 trim3c11 trim2c11 trim1c11 trim0c11 strobe connect q11 slice_comparator
 xload11 qb11 q11 vdd vss sg13g2_inv_1
 vinp12 heldp12 0 0.800000
 vinn12 heldn12 0 0.700000
@@ -192,7 +200,7 @@ vtrim2c12 trim2c12 0 0
 vtrim3c12 trim3c12 0 0
 vtrim4c12 trim4c12 0 0
 vtrim5c12 trim5c12 0 {vdd}
-xcomparator12 vdd vss inp12 inn12 tap12 tap4 nbias trim5c12 trim4c12 trim3c12 trim2c12 trim1c12 trim0c12 strobe connect q12 comparator
+xcomparator12 vdd vss inp12 inn12 tap12 tap4 nbias trim5c12 trim4c12 trim3c12 trim2c12 trim1c12 trim0c12 strobe connect q12 slice_comparator
 xload12 qb12 q12 vdd vss sg13g2_inv_1
 vinp13 heldp13 0 0.812500
 vinn13 heldn13 0 0.687500
@@ -206,7 +214,7 @@ vtrim2c13 trim2c13 0 0
 vtrim3c13 trim3c13 0 0
 vtrim4c13 trim4c13 0 0
 vtrim5c13 trim5c13 0 {vdd}
-xcomparator13 vdd vss inp13 inn13 tap13 tap3 nbias trim5c13 trim4c13 trim3c13 trim2c13 trim1c13 trim0c13 strobe connect q13 comparator
+xcomparator13 vdd vss inp13 inn13 tap13 tap3 nbias trim5c13 trim4c13 trim3c13 trim2c13 trim1c13 trim0c13 strobe connect q13 slice_comparator
 xload13 qb13 q13 vdd vss sg13g2_inv_1
 vinp14 heldp14 0 0.825000
 vinn14 heldn14 0 0.675000
@@ -220,7 +228,7 @@ vtrim2c14 trim2c14 0 0
 vtrim3c14 trim3c14 0 0
 vtrim4c14 trim4c14 0 0
 vtrim5c14 trim5c14 0 {vdd}
-xcomparator14 vdd vss inp14 inn14 tap14 tap2 nbias trim5c14 trim4c14 trim3c14 trim2c14 trim1c14 trim0c14 strobe connect q14 comparator
+xcomparator14 vdd vss inp14 inn14 tap14 tap2 nbias trim5c14 trim4c14 trim3c14 trim2c14 trim1c14 trim0c14 strobe connect q14 slice_comparator
 xload14 qb14 q14 vdd vss sg13g2_inv_1
 vinp15 heldp15 0 0.837500
 vinn15 heldn15 0 0.662500
@@ -234,20 +242,23 @@ vtrim2c15 trim2c15 0 0
 vtrim3c15 trim3c15 0 0
 vtrim4c15 trim4c15 0 0
 vtrim5c15 trim5c15 0 {vdd}
-xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 trim2c15 trim1c15 trim0c15 strobe connect q15 comparator
+xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 trim2c15 trim1c15 trim0c15 strobe connect q15 slice_comparator
 xload15 qb15 q15 vdd vss sg13g2_inv_1
 
 .option method=gear reltol=1e-4
-.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
+.save v(decide_at) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
 .save v(xcomparator1.prep) v(xcomparator1.pren) v(xcomparator2.prep) v(xcomparator2.pren) v(xcomparator3.prep) v(xcomparator3.pren) v(xcomparator4.prep) v(xcomparator4.pren) v(xcomparator5.prep) v(xcomparator5.pren) v(xcomparator6.prep) v(xcomparator6.pren) v(xcomparator7.prep) v(xcomparator7.pren) v(xcomparator8.prep) v(xcomparator8.pren) v(xcomparator9.prep) v(xcomparator9.pren) v(xcomparator10.prep) v(xcomparator10.pren) v(xcomparator11.prep) v(xcomparator11.pren) v(xcomparator12.prep) v(xcomparator12.pren) v(xcomparator13.prep) v(xcomparator13.pren) v(xcomparator14.prep) v(xcomparator14.pren) v(xcomparator15.prep) v(xcomparator15.pren)
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 .control
 op
 let supply = v(vdd)
+let decide_at = v(decide_at) * 1e-9
 setplot const
 let half = op1.supply / 2
 let level = op1.supply
+let decide = op1.decide_at
+let stop = decide + 0.05n
 destroy all
 let threshold = vector(15) * 0.025 - 0.175
 let zero = vector(15) * 0
@@ -255,8 +266,7 @@ let base = zero
 let gain = zero + 1
 let shift = zero
 
-* offsets before trim, all 15 bisected together to 2 mV, which only places the static preamps near
-* their trip points
+* offsets before trim to 2 mV, all 15 bisected together; they only place the static preamps
 let low = zero - 0.032
 let high = zero + 0.032
 let step = 0
@@ -269,11 +279,12 @@ while step lt 5
     alter vinp$k = $&positive
     alter vinn$k = $&negative
   end
-  tran 10p 1.3n
+  tran 20p $&stop
+  let decide_now = const.decide
   let decision = zero
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    meas tran found find v(q$k) at=1.25n
+    meas tran found find v(q$k) at=$&decide_now
     let decision[j] = found
   end
   let up = decision gt const.half
@@ -439,11 +450,12 @@ while weight ge 1
     alter vtrim1c$k = $&level1
     alter vtrim0c$k = $&level0
   end
-  tran 10p 1.3n
+  tran 20p $&stop
+  let decide_now = const.decide
   let decision = zero
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    meas tran found find v(q$k) at=1.25n
+    meas tran found find v(q$k) at=$&decide_now
     let decision[j] = found
   end
   let up = decision gt const.half
@@ -485,11 +497,12 @@ while step lt 6
     alter vinp$k = $&positive
     alter vinn$k = $&negative
   end
-  tran 10p 1.3n
+  tran 20p $&stop
+  let decide_now = const.decide
   let decision = zero
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    meas tran found find v(q$k) at=1.25n
+    meas tran found find v(q$k) at=$&decide_now
     let decision[j] = found
   end
   let up = decision gt const.half

@@ -135,30 +135,37 @@ C {lab_pin.sym} 600 140 0 0 {name=l15 sig_type=std_logic lab=STROBE}
 C {lab_pin.sym} 640 140 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {first-stage tail, narrow: slower discharge, more first-stage
 gain against the SR latch load, shorter delay at ss} 660 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -360 0 0 {name=MT2 l=0.13u w=40u ng=4 m=1 model="sg13_lv_pmos as=10.2p ad=6.8p ps=42.04u pd=1.36u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -360 0 0 {name=MT2 l=0.13u w=14u ng=2 m=1 model="sg13_lv_pmos as=4.76p ad=2.38p ps=29.36u pd=0.68u" spiceprefix=X}
 C {lab_pin.sym} 1360 -360 0 0 {name=l17 sig_type=std_logic lab=STROBEB}
 C {lab_pin.sym} 1400 -360 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {second-stage tail, wide for regeneration at 1.08 V} 1430 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -240 0 0 {name=MCPP l=0.18u w=10u ng=1 m=1 model="sg13_lv_pmos as=3.4p ad=3.4p ps=20.68u pd=20.68u" spiceprefix=X}
+T {second-stage tail; 14 um meets the delay at 1.08 V,
+and at 40 um it and its driver drew three quarters
+of the latch supply, much of it through M2P and M2N
+before the first stage fell} 1430 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -240 0 0 {name=MCPP l=0.18u w=5u ng=1 m=1 model="sg13_lv_pmos as=1.7p ad=1.7p ps=10.68u pd=10.68u" spiceprefix=X}
 C {lab_pin.sym} 1280 -240 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {cross-coupled; L 0.18 um: at 0.13 um its mismatch
-gave 15 mV at the latch input} 1100 -280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -240 0 1 {name=MCPN l=0.18u w=10u ng=1 m=1 model="sg13_lv_pmos as=3.4p ad=3.4p ps=20.68u pd=20.68u" spiceprefix=X}
+T {cross-coupled; L 0.18 um: at
+0.13 um its mismatch gave 15 mV
+at the latch input; 5 um draws
+less against the M2P seed and
+gave less offset than 10 um} 1040 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -240 0 1 {name=MCPN l=0.18u w=5u ng=1 m=1 model="sg13_lv_pmos as=1.7p ad=1.7p ps=10.68u pd=10.68u" spiceprefix=X}
 C {lab_pin.sym} 1520 -240 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {mirror of MCPP} 1580 -280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MCNP l=0.3u w=4u ng=1 m=1 model="sg13_lv_nmos as=1.36p ad=1.36p ps=8.68u pd=8.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MCNP l=0.25u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
 C {lab_pin.sym} 1280 -60 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {cross-coupled, long: faster at ss_cold,
-little of the offset} 1240 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 1 {name=MCNN l=0.3u w=4u ng=1 m=1 model="sg13_lv_nmos as=1.36p ad=1.36p ps=8.68u pd=8.68u" spiceprefix=X}
+T {cross-coupled, small: less load on the
+outputs, faster at ss; little of the offset} 1240 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 1 {name=MCNN l=0.25u w=2u ng=1 m=1 model="sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u" spiceprefix=X}
 C {lab_pin.sym} 1520 -60 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {mirror of MCNP} 1500 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -60 0 0 {name=M2P l=0.2u w=6u ng=1 m=1 model="sg13_lv_nmos as=2.04p ad=2.04p ps=12.68u pd=12.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -60 0 0 {name=M2P l=0.2u w=4u ng=1 m=1 model="sg13_lv_nmos as=1.36p ad=1.36p ps=8.68u pd=8.68u" spiceprefix=X}
 C {lab_pin.sym} 1140 -60 0 0 {name=l23 sig_type=std_logic lab=DRAINN}
 C {lab_pin.sym} 1180 -60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {holds OUTP low until DRAINN falls;
-wide for the seed current against MCPP mismatch} 1100 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -60 0 1 {name=M2N l=0.2u w=6u ng=1 m=1 model="sg13_lv_nmos as=2.04p ad=2.04p ps=12.68u pd=12.68u" spiceprefix=X}
+seeds against MCPP mismatch, and
+3 um gave 5.8 mV of latch offset} 1100 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -60 0 1 {name=M2N l=0.2u w=4u ng=1 m=1 model="sg13_lv_nmos as=1.36p ad=1.36p ps=8.68u pd=8.68u" spiceprefix=X}
 C {lab_pin.sym} 1660 -60 0 1 {name=l25 sig_type=std_logic lab=DRAINP}
 C {lab_pin.sym} 1620 -60 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {mirror of M2P} 1620 30 0 0 0.15 0.15 {}
@@ -168,10 +175,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -180 0 0 {name=MCI1 l=0.13u w=1u ng=1 m=1 mo
 C {lab_pin.sym} 1920 -180 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 -240 0 1 {name=l29 sig_type=std_logic lab=CONNECTB}
 T {switch gate driver} 1860 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MSI2 l=0.13u w=6u ng=1 m=1 model="sg13_lv_pmos as=2.04p ad=2.04p ps=12.68u pd=12.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MSI2 l=0.13u w=2.1u ng=1 m=1 model="sg13_lv_pmos as=0.714p ad=0.714p ps=4.88u pd=4.88u" spiceprefix=X}
 C {lab_pin.sym} 2120 -300 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -180 0 0 {name=MSI1 l=0.13u w=4u ng=1 m=1 model="sg13_lv_nmos as=1.36p ad=1.36p ps=8.68u pd=8.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -180 0 0 {name=MSI1 l=0.13u w=1.4u ng=1 m=1 model="sg13_lv_nmos as=0.476p ad=0.476p ps=3.48u pd=3.48u" spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2160 -240 0 1 {name=l32 sig_type=std_logic lab=STROBEB}
-T {drives the 40 um second tail fast:
-late STROBEB costs regeneration time} 2060 -120 0 0 0.15 0.15 {}
+T {scaled with the 14 um second tail;
+a wider driver gave no shorter delay} 2060 -120 0 0 0.15 0.15 {}

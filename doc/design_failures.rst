@@ -136,11 +136,20 @@ Trim code from a DC prediction
    The residual after trim was 1.59 to 3.97 mV. A successive approximation on the code by the
    comparator's own decisions gives 0.84 to 1.09 mV at every corner.
 
-Revised comparator slower in the converter
-   The revision's schematic (per-tap pairs, conductance trim, equalized latch) read 4 codes wrong at tt
-   and 31 at ss_cold and ss_hot in ``convert``, pulled toward the previous full-scale sample, and the
-   converter drew 11.4 mW against 7.1 mW with the first build's comparator. The real phases leave
-   CONNECT high only 0.5 ns at ss, less than the slice bench's timing assumed. Open.
+Revised comparator in the converter
+   The revision's schematic first read 4 codes wrong at tt and 31 at ss_cold and ss_hot in
+   ``convert``, and the converter drew 11.4 mW against 7.1 mW with the first build's comparator. The
+   wrong codes at ss came from the bench's timing (see the converter's entry on the slow corners). The
+   latch drew 175 uA a slice at tt, three quarters of it in the 40 um PMOS tail of the second stage and
+   its driver, part of it tail current flowing to ground through M2P and M2N until the first stage's
+   drains fell. A 14 um tail with a driver to match, a 5 um cross-coupled PMOS, 2/0.25 um cross-coupled
+   NMOS and 4 um M2 devices bring it to 95.6 uA with every comparator row still met, and a narrower
+   M2 raised the offset sharply.
+
+Latch equalizers too narrow
+   At 1.5 um the equalizers left the latch inputs unequalized at ss_cold. Memory reached 0.4 mV, the
+   1 mV alternating-input decision went wrong and the measured delay came out at 8.7 ns. They stay at
+   3 um.
 
 Preamp pairs over their offset budget
    The offset breakdown gives 4.10 mV sigma for the 24/0.2 um input pairs against 3.5 mV. The budget

@@ -8,7 +8,7 @@ import sys
 USAGE = """usage: offset_breakdown.py netlists OUT   configurations OUT/GROUP.toml on copies in OUT/GROUP
        offset_breakdown.py table RUNS      table of RUNS/GROUP, the signoff sim folders"""
 
-CONFIG = "revision/comparator_revision.toml"
+CONFIG = "signoff/adc.toml"
 SCHEMATICS = "build/xschem"
 SCHEMATIC_KEY = 'schematic = "build/xschem/{cell}.spice"'
 MISMATCH_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
