@@ -8,15 +8,18 @@ mean undersampling factors of 4 to 11.5, or the macro converts every tick in uni
 
 The figures in this document come from the schematic: xschem leaf cells with junction areas and
 estimated wire loads, the array and the top in SPICE, and the sampler synthesised into kit cells. Each
-figure names its bench and corner. The revised comparator is drawn and judged alone (see the
-README); the converter's figures are from the first build's comparator on the schematic.
+figure names its bench and corner. The comparator slice is drawn and judged alone (see the
+README); the converter runs its schematic.
 
 Operation
 ---------
 
 The macro samples on the falling CLK edge of each fired period. The comparators' latches regenerate
 in the track phase that follows, with their inputs isolated from the preamplifiers, and CAPTURE loads
-CODE and VALID on the second rising CLK edge after the sampling instant, 1.5 periods later. VALID is
+CODE and VALID on the second rising CLK edge after the sampling instant, 1.5 periods later. The
+switch opens 0.43 ns (ff_cold), 0.64 ns (tt) and 1.0 ns (ss) after the falling CLK edge, and CODE
+settles up to 1.7 ns after its loading edge at ss, so the chip takes CODE and VALID on the next rising
+edge, 2.5 periods after the sampling edge. VALID is
 high for one period with each new code, so in compressive mode the receiver takes CODE only where
 VALID is high. An unfired tick leaves the latches, CODE and VALID's source flops as they were.
 

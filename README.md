@@ -88,39 +88,32 @@ current is taken. The planted clock-gate fault was checked on a patched clone wi
 is 7.20 mW at tt, 5.51 mW at ss_cold, 5.82 mW at ss_hot and 8.78 mW at ff_cold (1.32 V). The
 specification holds power at tt only.
 
-The converter still carries the first build's comparator. Its degenerated preamp gains about 0.9, so
-the latch offset passes almost whole (offset sigma 7 to 8.5 mV) and the latch resolves too late at the
-slow corners, where 29 and 31 of 32 codes read wrong. The track-and-hold, clock phases and encoder of
-this revision are in the converter and meet their rows except the track-and-hold's own.
+With the revised comparator in the converter, `signoff sim signoff/adc.toml convert --corner C --at
+fclk_mhz=500` at revision 8555e2a reads every code right at all four corners and gives 7.20 mW at tt,
+5.57 mW at ss_cold, 5.91 mW at ss_hot and 8.72 mW at ff_cold (1.32 V); the specification holds power at tt only.
 
-### Revised comparator
+### Comparator
 
-The revised comparator (per-tap undegenerated preamp pairs with neutralizing dummies, load-conductance
-trim, double-tail latch with its gates equalized from its outputs) is drawn in Magic and judged alone
-in `signoff/slice.toml`, where DRC, LVS, extraction and the planted layout fault pass. On its schematic
-it meets every comparator row of the specification at the sign-off corners (`signoff sim
-revision/comparator_revision.toml slice offset latch_offset`, revision 5df46d2, and development trim
-runs of the same deck):
+Each comparator is a per-tap preamp (two undegenerated 24/0.2 um pairs, each comparing one held input
+with its own tap, with neutralizing dummies), whose loads are a fixed rppd with five binary rppd trim
+branches switched in parallel, a double-tail latch whose inputs follow the preamp through CONNECT
+switches and are equalized from its outputs, and a NOR SR latch. The figures below are from
+`signoff sim signoff/adc.toml slice track_hold latch_offset latch_power --corner tt,ss_cold,ss_hot,ff_cold`
+at revision 8555e2a, on the schematic:
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | slice_decisions | 0 | 0 | 0 | 0 | 0 |
 | preamp_gain | at least 2 | 2.44 | 2.75 | 2.18 | 2.70 |
-| latch_delay | at most 0.8 ns | 0.44 | 0.68 | 0.69 | 0.30 |
-| slice_memory | at most 0.5 mV | 0.02 | 0.11 | 0.03 | 0.01 |
-| offset_sigma, 20 samples | at most 6 mV | 4.18 | | | |
-| latch_offset, 20 samples | at most 4 mV | 3.47 | | | |
-| tail_margin | at least 50 mV | | 73.8 | | |
-| trim_residual, 4 samples | at most 1.5 mV | 0.81 | 0.69 | 0.81 | 0.78 |
-| trim_step, 4 samples | at most 2 mV | 1.49 | 1.21 | 1.55 | 1.40 |
-| trim_range, 4 samples | at least 24 mV | 32.0 | 27.2 | 35.6 | 28.8 |
+| latch_delay | at most 0.8 ns | 0.45 | 0.74 | 0.72 | 0.30 |
+| slice_memory | at most 0.5 mV | 0.02 | 0.05 | 0.06 | 0.01 |
+| latch_offset, 20 samples | at most 4 mV | 3.42 | | | |
+| latch and SR latch supply current | | 95.6 uA | 79.8 uA | 85.2 uA | 111.2 uA |
+| preamp supply current | | 200.5 uA | 179.3 uA | 193.4 uA | 208.8 uA |
 
-The trim figures come from runs of `benches/revision/trim.sp` while the revised cells still carried the
-names preamp, latch and comparator; the ff_cold trim run used an earlier version of the deck with more
-bisection steps. The drawn slice misses slice_decisions (1 wrong decision at tt, 4 at ss_cold, 0 at
-ff_cold), because about 60 fF of wiring on each preamp output leaves 12 mV of memory at ss_cold. In the
-converter its schematic read 4 codes wrong at tt and drew 11.4 mW, so it has not replaced the first
-build's comparator there. `make revision` runs its configuration.
+The drawn slice is judged alone in `signoff/slice.toml`, where DRC, LVS, extraction and the planted
+layout fault pass and slice_decisions is still missed at the slow corners. The converter benches run
+the comparator's schematic.
 
 ### Comparator phases and output timing
 
@@ -185,8 +178,10 @@ sign-off corners. Its results are in `doc/crossings.rst`.
 | CODE3..CODE0 | output | binary code, 0 for the most negative input |
 | VALID | output | high in each period whose CODE is a new sample |
 
-CODE and VALID are loaded on the rising CLK edge 1.5 periods after the sampling instant, which is the
-falling CLK edge of a fired period.
+The sampling instant follows the falling CLK edge of a fired period by 0.43 ns (ff_cold) to 1.0 ns
+(ss). CODE and VALID are loaded on the rising CLK edge 1.5 periods after that falling edge and settle
+up to 1.7 ns after it at the slow corners, so the chip takes them on the next rising edge, 2.5 periods
+after the sampling edge.
 
 ## Running it
 
@@ -200,20 +195,20 @@ everything that failed is on the pending list.
 
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` calls
 `make test`. Outside CI, `make crossings` runs the blocks at the crossings of the operating range and
-`make revision` judges the revised comparator on its schematic.
+`make offset_breakdown` splits the comparator's offset by device group.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `cells/` | leaf cells in xschem: track_hold, ladder, bias, preamp, latch, sr_latch, comparator, clock_phases, encoder, and the revised comparator as slice_comparator with slice_preamp, slice_latch and slice_sr_latch |
+| `cells/` | leaf cells in xschem: track_hold, ladder, bias, the comparator slice_comparator with slice_preamp, slice_latch and slice_sr_latch, clock_phases, encoder |
 | `spice/` | the comparator array and the top, flash_adc, in hand-written SPICE |
 | `rtl/sampler.sv` | the sampler, synthesised by `make sampler` into kit cells (`build/sampler/sampler.spice`) |
 | `layout/` | the Magic Tcl script that draws slice_comparator, the GDS pass that adds EXTBlock over rppd, and the picture script |
-| `benches/` | ngspice decks, the converter bench fixture, the revised comparator's decks and the logic benches |
+| `benches/` | ngspice decks, the converter bench fixture and the logic benches |
 | `scripts/` | measurements, the sampler netlist writer and the results table writer, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations (converter and drawn slice), the locked limits and the pending list |
-| `crossings/`, `revision/` | configurations run outside CI |
+| `crossings/` | the configuration run outside CI |
 | `doc/` | design review record, design failures, crossings, datasheet and the layout picture |
 
 ![slice layout](doc/slice_layout.png)
