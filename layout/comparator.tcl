@@ -33,17 +33,17 @@ set size(segment) [list [lindex $size(rbit) 0] $trim_segment]
 
 set size(mci1) {1.0 0.13 1}
 set size(mci2) {2.0 0.13 1}
-set size(msi1) {4.0 0.13 1}
-set size(msi2) {6.0 0.13 1}
+set size(msi1) {1.4 0.13 1}
+set size(msi2) {2.1 0.13 1}
 set size(msw)  {2.0 0.13 1}
 set size(meq)  {3.0 0.13 1}
 set size(mt1)  {2.0 0.13 1}
 set size(m1)   {10.0 0.4 2}
 set size(mpr)  {2.0 0.13 1}
-set size(mt2)  {40.0 0.13 4}
-set size(mcp)  {10.0 0.18 1}
-set size(mcn)  {4.0 0.3 1}
-set size(m2)   {6.0 0.2 1}
+set size(mt2)  {14.0 0.13 2}
+set size(mcp)  {5.0 0.18 1}
+set size(mcn)  {2.0 0.25 1}
+set size(m2)   {4.0 0.2 1}
 
 set size(srp)  {1.12 0.13 1}
 set size(srn)  {0.74 0.13 1}
