@@ -198,6 +198,12 @@ Memory of the drawn slice at ss_cold
    the Q track, which runs 167 um to the slice edge, delays Q after full-scale steps. The gate-node
    routing and the Q route are the next fix. Open.
 
+Drawn slice after the latch was resized
+   With the latch's second stage cut for power and only the device sizes changed in the layout, the
+   extracted slice decides wrongly twice at tt and five times at ss_cold, against 0 and 4 before. The
+   smaller latch is more sensitive to the charge that its gate-node wiring shares onto the preamp
+   outputs when CONNECT closes. Open, with the gate-node routing and the Q route.
+
 Junction area on the neutralizing dummies
    Magic writes the whole metal1 area of the output net as the source junction of one finger of each
    neutralizing dummy (MNA, MNB), whose source and drain share that net. This adds about 15 fF of
