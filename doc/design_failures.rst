@@ -200,9 +200,39 @@ Memory of the drawn slice at ss_cold
 
 Drawn slice after the latch was resized
    With the latch's second stage cut for power and only the device sizes changed in the layout, the
-   extracted slice decides wrongly twice at tt and five times at ss_cold, against 0 and 4 before. The
-   smaller latch is more sensitive to the charge that its gate-node wiring shares onto the preamp
-   outputs when CONNECT closes. Open, with the gate-node routing and the Q route.
+   extracted slice decided wrongly twice at tt and five times at ss_cold. The smaller latch is more
+   sensitive to the charge that its gate-node wiring shares onto the preamp outputs when CONNECT
+   closes.
+
+Shielded latch gate nodes
+   VSS shields 0.25 um beside GATEP and GATEN brought them only from 16 to 11 or 12 fF, unbalanced by
+   1 fF, because the sidewall term of a shield doubles a track's load. The input switches now sit in
+   the NMOS row beside the first-stage gates, the gate nodes keep an empty track on each side and sit
+   on separate halves of one height, and the equalizer crosses the axis on tracks of its own. The gates
+   carry 6 fF each, balanced, and the memory at ss_cold fell from 12.2 to 2.6 mV.
+
+Preamp output beside a latch output
+   A new preamp-output column ran 0.29 um beside the cross pair's LATN gate column and picked up
+   1.9 fF, a kick that depends on the decision, which gave 4 wrong decisions at tt. The gate contact
+   now turns inward.
+
+Slow SR latch output
+   Q ran 167 um on metal3 to the right edge and carried 28 fF. The SR latch now ends the slice with Q
+   beside it, but 20 um metal4 columns side by side still left 17.7 fF, 9.4 fF of it to QB. Raising the
+   SR latch's NMOS row under its PMOS row brought Q to 5.9 fF and removed three late decisions. The
+   raised row then failed LU.b (more than 20 um to a substrate tie), which a local tie fixed.
+
+Latch tail fingers
+   A three-finger MT2, tail gates contacted on one side and the CONNECT line beside the SR latch's LATN
+   column (1.3 fF) made tt decide a threshold of -2 mV as 1. Even finger counts, gate contacts on both
+   sides and the clock lines moved left of the latch fixed it.
+
+Memory of the drawn slice, what remains
+   At ss_cold a +2 mV sample after -FS is decided 0: the latch input at threshold sits at -7.4 mV after
+   -FS against -0.1 mV after +FS. On copies of the extracted netlist, halving the output wiring gives
+   2.0 mV of memory, removing the dummies' false junction area 2.3 mV, and the gate wiring at 20 percent
+   2.5 mV. All three together give 0.93 mV and still 2 late decisions, so the 21.6 fF on each latch
+   output (6.1 fF between them) is the next limit. At ss_hot the decision is right but Q is late. Open.
 
 Junction area on the neutralizing dummies
    Magic writes the whole metal1 area of the output net as the source junction of one finger of each

@@ -38,6 +38,8 @@ set size(msi2) {2.1 0.13 1}
 set size(msw)  {2.0 0.13 1}
 set size(meq)  {3.0 0.13 1}
 set size(mt1)  {2.0 0.13 1}
+# drawn as two fingers, so that the latch tail on the axis is symmetric
+set size(mt1drawn) {2.0 0.13 2}
 set size(m1)   {10.0 0.4 2}
 set size(mpr)  {2.0 0.13 1}
 set size(mt2)  {14.0 0.13 2}
@@ -146,7 +148,9 @@ proc fingers {sizename} {
     global size max_finger
     lassign $size($sizename) w l nf
     if {$w / $nf > $max_finger + 1e-9} {
+        # an even count keeps a device on the latch axis symmetric
         set nf [expr {int(ceil($w / $max_finger - 1e-9))}]
+        set nf [expr {$nf + $nf % 2}]
     }
     return [list $w $l $nf]
 }
@@ -251,7 +255,7 @@ proc hook {name term net track} {
 }
 
 # the gate bar, extended to the left (l) or right (r) of the device, to a track
-proc ghook {name net track {where l}} {
+proc ghook {name net track {where l} {layer ""}} {
     global dev
     set gy $dev($name,gy)
     set first [lindex $dev($name,strips) 0]
@@ -268,7 +272,8 @@ proc ghook {name net track {where l}} {
     } else {
         set vy [expr {$gy - 0.07}]
     }
-    drop $net $vx $vy $track [expr {$dev($name,side) eq "t" ? "metal2" : "metal4"}]
+    if {$layer eq ""} {set layer [expr {$dev($name,side) eq "t" ? "metal2" : "metal4"}]}
+    drop $net $vx $vy $track $layer
 }
 
 # tracks: one height per net, kept for the whole slice, on metal3 or, for long low-capacitance runs, metal5
@@ -285,7 +290,8 @@ proc track {name y {layer metal3}} {
 proc tracks {names y0 step {layer metal3}} {
     set y $y0
     foreach name $names {
-        track $name $y $layer
+        # a dot keeps a height free
+        if {$name ne "."} {track $name $y $layer}
         set y [expr {$y + $step}]
     }
 }
@@ -301,7 +307,7 @@ proc onto {x name} {
 }
 
 # the two tracks of a differential pair run equally far
-set pairs {PREP PREN GATEP GATEN DRAINN DRAINP LATP LATN p.INP p.INN p.REFP p.REFN p.SA p.SB}
+set pairs {LATP LATN p.INP p.INN p.REFP p.REFN p.SA p.SB}
 
 proc finish_tracks {} {
     global tracky trackx tracklayer pairs
@@ -424,14 +430,15 @@ proc inputs {x} {
 }
 
 # output lines: the drains of each row meet on a metal4 line across the row, and one metal5
-# column per output joins the two rows and turns toward the latch, far from wide metal and
-# from the other output
+# column per output joins the two rows, passes the branch lines on metal4 and turns toward the
+# latch, far from wide metal and from the other output
 set drainy(DP,low) 3.0
 set drainy(DN,low) 5.5
 set drainy(DN,high) 16.7
 set drainy(DP,high) 18.3
 set outy(DP) 26.0
 set outy(DN) 29.8
+set crossy 18.85
 
 proc gather {name term net} {
     global dev drainy drainx
@@ -451,7 +458,7 @@ proc up_to_line {net x y0 line} {
 }
 
 proc output_lines {xdn xdp ends} {
-    global drainy drainx outy
+    global drainy drainx outy crossy
     foreach net {DN DP} x [list $xdn $xdp] {
         foreach row {low high} {
             set xs [concat $drainx($net,$row) $x]
@@ -461,24 +468,55 @@ proc output_lines {xdn xdp ends} {
             via4 $x $y
         }
         set end [dict get $ends $net]
-        rect metal5 [expr {$x - 0.15}] [expr {$drainy($net,low) - 0.15}] [expr {$x + 0.15}] [expr {$outy($net) + 0.15}]
+        rect metal5 [expr {$x - 0.15}] [expr {$drainy($net,low) - 0.15}] [expr {$x + 0.15}] [expr {$crossy + 0.15}]
+        via4 $x $crossy
+        up_to_line OUT$net $x $crossy $net
         rect metal5 [expr {$x - 0.15}] [expr {$outy($net) - 0.15}] [expr {$end + 0.15}] [expr {$outy($net) + 0.15}]
     }
 }
 
+# the gate and drain nodes of the two halves share a height, each on its own half
 proc latch_tracks {} {
-    tracks {TAIL1 STROBE CONNECT l.VSS1 GATEP GATEN l.VSS2 DRAINN DRAINP l.VSS3 LATP LATN l.VSS4
-        STROBEB CONNECTB TAIL2 l.VSS5 PREP l.VSS6 PREN l.VSS7} 7.8 0.55
+    global tracky
+    tracks {GATEP . g.N . g.P . l.VSS1 TAIL1 STROBE CONNECT l.VSS2 . DRAINN . l.VSS3 . LATP . LATN .
+        l.VSS4 STROBEB CONNECTB TAIL2 l.VSS5} 7.8 0.55
+    track GATEN $tracky(GATEP)
+    track DRAINP $tracky(DRAINN)
+}
+
+# a PMOS input switch in the NMOS row, on its own nwell island with a tie to the VDD rail
+proc island {name} {
+    global dev height rail
+    set x0 [expr {[lindex $dev($name,strips) 0] - 0.46}]
+    set x1 [expr {[lindex $dev($name,strips) end] + 0.46}]
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set ty [expr {$dev($name,gy) + 0.9}]
+    rect nwell $x0 [expr {$dev($name,d0) - 0.31}] $x1 [expr {$ty + 0.55}]
+    rect nsubdiff [expr {$xc - 0.3}] [expr {$ty - 0.3}] [expr {$xc + 0.3}] [expr {$ty + 0.3}]
+    rect nsubdiffcont [expr {$xc - 0.08}] [expr {$ty - 0.08}] [expr {$xc + 0.08}] [expr {$ty + 0.08}]
+    rect metal1 [expr {$xc - 0.15}] [expr {$ty - 0.15}] [expr {$xc + 0.15}] [expr {$height - $rail}]
+}
+
+# a switch source straight up to its metal5 output line
+proc rise {name net line} {
+    global dev
+    foreach sx [strips_of $name s] {
+        set vy [expr {$dev($name,d1) - 0.22}]
+        rect metal1 [expr {$sx - 0.13}] [expr {$vy - 0.25}] [expr {$sx + 0.13}] [expr {$vy + 0.15}]
+        stack $sx $vy
+        up_to_line $net $sx $vy $line
+    }
 }
 
 # latch, mirrored about its own vertical centre line
 proc latch {x} {
     global yn yp rail height gap dev tracky trackx
-    # each pair between two VSS shields, so that both halves see the same neighbours
+    # the latch nodes keep an empty track on each side, because a VSS shield beside them would
+    # double their load; the mirror still gives both halves the same neighbours
     latch_tracks
     set xs [expr {$x - 1.0}]
-    drop VSS $xs [expr {$rail - 0.2}] l.VSS7
-    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5 l.VSS6} {
+    drop VSS $xs [expr {$rail - 0.2}] l.VSS5
+    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4} {
         via2 $xs $tracky($shield)
         lappend trackx($shield) $xs
     }
@@ -487,30 +525,31 @@ proc latch {x} {
     set xp [row $x $yp b {{mci2 sg13_lv_pmos mci2} {msi2 sg13_lv_pmos msi2}}]
     set left [expr {max($xn, $xp) + 0.5}]
 
-    # the wider half sets the axis
-    set nhalf [expr {[span m2] + [span mcn] + [span meq] + [span m1] + 4 * $gap}]
-    set phalf [expr {[span mpr] + [span mcp] + [span msw] + 3 * $gap}]
-    set half [expr {max($nhalf + [span mt1] / 2.0, $phalf + [span mt2] / 2.0) + $gap}]
+    # the input switches sit in the NMOS row between the equalizer and the first-stage gates,
+    # to keep the gate nodes a few microns long
+    set inner {meq sg13_lv_nmos msw sg13_lv_pmos m1 sg13_lv_nmos mcn sg13_lv_nmos m2 sg13_lv_nmos}
+    set nhalf [expr {[span meq] + [span msw] + [span m1] + [span mcn] + [span m2] + 5 * $gap}]
+    set half [expr {$nhalf + [span mt1drawn] / 2.0 + $gap}]
     set axis [expr {$left + $half}]
 
-    mos mt1 sg13_lv_nmos mt1 $axis $yn t
+    mos mt1 sg13_lv_nmos mt1drawn $axis $yn t
     mos mt2 sg13_lv_pmos mt2 $axis $yp b
-    set xr [expr {$axis + [span mt1] / 2.0 + $gap}]
-    row $xr $yn t {{m1n sg13_lv_nmos m1} {meqn sg13_lv_nmos meq} {mcnn sg13_lv_nmos mcn} {m2n sg13_lv_nmos m2}}
-    set xr [expr {$axis + [span mt2] / 2.0 + $gap}]
-    row $xr $yp b {{mswn sg13_lv_pmos msw} {mcpn sg13_lv_pmos mcp} {mprp sg13_lv_pmos mpr}}
-    set xl [expr {$axis - [span mt1] / 2.0 - $gap}]
-    foreach {name sizename} {m1p m1 meqp meq mcnp mcn m2p m2} {
-        set w [span $sizename]
-        mos $name sg13_lv_nmos $sizename [expr {$xl - $w / 2.0}] $yn t
-        set xl [expr {$xl - $w - $gap}]
+    foreach {side sign} {p -1 n 1} {
+        set edge [expr {[span mt1drawn] / 2.0 + $gap}]
+        foreach {sizename type} $inner {
+            set w [span $sizename]
+            mos $sizename$side $type $sizename [expr {$axis + $sign * ($edge + $w / 2.0)}] $yn t
+            set edge [expr {$edge + $w + $gap}]
+        }
     }
-    set xl [expr {$axis - [span mt2] / 2.0 - $gap}]
-    foreach {name sizename} {mswp msw mcpp mcp mprn mpr} {
-        set w [span $sizename]
-        mos $name sg13_lv_pmos $sizename [expr {$xl - $w / 2.0}] $yp b
-        set xl [expr {$xl - $w - $gap}]
-    }
+
+    # PMOS row: the cross pair beside the tail, the reset devices outside the switch islands
+    set reach [expr {[span mt2] / 2.0 + $gap + [span mcp] / 2.0}]
+    set outer [expr {[span mt1drawn] / 2.0 + 2 * $gap + [span meq] + [span msw] + 0.8 + [span mpr] / 2.0}]
+    mos mcpp sg13_lv_pmos mcp [expr {$axis - $reach}] $yp b
+    mos mcpn sg13_lv_pmos mcp [expr {$axis + $reach}] $yp b
+    mos mprn sg13_lv_pmos mpr [expr {$axis - $outer}] $yp b
+    mos mprp sg13_lv_pmos mpr [expr {$axis + $outer}] $yp b
 
     # inverters for CONNECTB and STROBEB
     torail mci1 s $rail
@@ -526,30 +565,43 @@ proc latch {x} {
     hook msi2 d STROBEB STROBEB
     ghook msi2 STROBE STROBE
 
-    # input switches and the input short
+    # input switches and the input short; the short's two columns and the first-stage gate
+    # columns leave on metal4 beside metal2 ones, so that no two columns of these nodes run side by side
+    island mswp
+    island mswn
     hook mswp d GATEP GATEP
-    hook mswp s PREP PREP
-    ghook mswp CONNECTB CONNECTB l
+    rise mswp PREP DP
+    ghook mswp CONNECTB CONNECTB r
     hook mswn d GATEN GATEN
-    hook mswn s PREN PREN
-    ghook mswn CONNECTB CONNECTB r
+    rise mswn PREN DN
+    ghook mswn CONNECTB CONNECTB l
     hook meqp d GATEP GATEP
-    hook meqp s GATEN GATEN
-    ghook meqp LATP LATP l
+    ghook meqp LATP LATP r
     hook meqn d GATEN GATEN
-    hook meqn s GATEP GATEP
-    ghook meqn LATN LATN r
+    ghook meqn LATN LATN l
+
+    # each gate node on its own half, the two sharing one height; the short's far terminals cross
+    # the axis on two tracks of their own and drop onto the other half
+    foreach {name net cross} {meqp GATEN g.N meqn GATEP g.P} {
+        set sx [lindex [strips_of $name s] 0]
+        set vy [expr {$dev($name,d1) - 0.22}]
+        rect metal1 [expr {$sx - 0.13}] [expr {$vy - 0.25}] [expr {$sx + 0.13}] [expr {$vy + 0.15}]
+        drop $net $sx $vy $cross metal4
+        set xd [expr {2 * $axis - $sx + ($sx < $axis ? 1.01 : -1.01)}]
+        riser $net $xd $tracky($net) $tracky($cross) [list $net $cross]
+    }
 
     # first stage
     torail mt1 s $rail
     hook mt1 d TAIL1 TAIL1
     ghook mt1 STROBE STROBE l
+    ghook mt1 STROBE STROBE r
     hook m1p d DRAINN DRAINN
     hook m1p s TAIL1 TAIL1
-    ghook m1p GATEP GATEP l
+    ghook m1p GATEP GATEP r metal4
     hook m1n d DRAINP DRAINP
     hook m1n s TAIL1 TAIL1
-    ghook m1n GATEN GATEN r
+    ghook m1n GATEN GATEN l metal4
     torail mprn d [expr {$height - $rail}]
     hook mprn s DRAINN DRAINN
     ghook mprn STROBE STROBE l
@@ -561,18 +613,19 @@ proc latch {x} {
     torail mt2 s [expr {$height - $rail}]
     hook mt2 d TAIL2 TAIL2
     ghook mt2 STROBEB STROBEB l
+    ghook mt2 STROBEB STROBEB r
     hook mcpp d TAIL2 TAIL2
     hook mcpp s LATP LATP
-    ghook mcpp LATN LATN l
+    ghook mcpp LATN LATN r
     hook mcpn d TAIL2 TAIL2
     hook mcpn s LATN LATN
-    ghook mcpn LATP LATP r
+    ghook mcpn LATP LATP l
     torail mcnp s $rail
     hook mcnp d LATP LATP
-    ghook mcnp LATN LATN l
+    ghook mcnp LATN LATN r
     torail mcnn s $rail
     hook mcnn d LATN LATN
-    ghook mcnn LATP LATP r
+    ghook mcnn LATP LATP l
     torail m2p s $rail
     hook m2p d LATP LATP
     ghook m2p DRAINN DRAINN l
@@ -581,17 +634,18 @@ proc latch {x} {
     ghook m2n DRAINP DRAINP r
 
     # the shields run the whole width
-    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5 l.VSS6 l.VSS7} {
+    foreach shield {l.VSS1 l.VSS2 l.VSS3 l.VSS4 l.VSS5} {
         lappend trackx($shield) [expr {$axis + $half - 0.5}]
     }
     return [expr {$axis + $half}]
 }
 
-# NOR SR latch, SET from LATP and RESET from LATN
+# NOR SR latch, SET from LATP and RESET from LATN; its NMOS row stands just under the PMOS row's
+# well, so that the cross-coupled nodes stay a few microns long
 proc sr_latch {x} {
-    global yn yp rail height
-    tracks {QX QBX Q QB} 7.8 0.6
-    set xn [row $x $yn t {{mqn1 sg13_lv_nmos srn} {mqn2 sg13_lv_nmos srn} {mbn2 sg13_lv_nmos srn} {mbn1 sg13_lv_nmos srn}}]
+    global yp rail height
+    tracks {Q . QB QX QBX} 23.9 0.6
+    set xn [row $x 22.0 t {{mqn1 sg13_lv_nmos srn} {mqn2 sg13_lv_nmos srn} {mbn2 sg13_lv_nmos srn} {mbn1 sg13_lv_nmos srn}}]
     set xp [row $x $yp b {{mqp1 sg13_lv_pmos srp} {mqp2 sg13_lv_pmos srp} {mbp2 sg13_lv_pmos srp} {mbp1 sg13_lv_pmos srp}}]
 
     torail mqp1 s [expr {$height - $rail}]
@@ -618,6 +672,16 @@ proc sr_latch {x} {
     torail mbn2 s $rail
     hook mbn2 d QB QB
     ghook mbn2 Q Q r
+
+    # a substrate tie under the raised NMOS row, on the source lines to the VSS rail
+    set ties {}
+    foreach name {mqn1 mqn2 mbn2 mbn1} {set ties [concat $ties [strips_of $name s]]}
+    set yt 21.2
+    rect psubdiff [expr {[tcl::mathfunc::min {*}$ties] - 0.3}] [expr {$yt - 0.3}] \
+        [expr {[tcl::mathfunc::max {*}$ties] + 0.3}] [expr {$yt + 0.3}]
+    foreach sx $ties {
+        rect psubdiffcont [expr {$sx - 0.08}] [expr {$yt - 0.08}] [expr {$sx + 0.08}] [expr {$yt + 0.08}]
+    }
     return [expr {max($xn, $xp)}]
 }
 
@@ -892,26 +956,29 @@ if {[catch {
     tracks {GP0 GP1 GP2 GP3 GP4 GN4 GN3 GN2 GN1 GN0} 19.35 0.55
     latch_tracks
 
-    # the branch lines run on metal5 from the load band back over the latches to the switches;
-    # they carry static current only, and each is cut off from its output while its switch is open
-    tracks {BP0 BP1 BP2 BP3 BP4 BN4 BN3 BN2 BN1 BN0} 19.35 0.55 metal5
+    # the branch lines run on metal5 from the load band over the decoder and the input pairs to the
+    # switches; they carry static current only, and each is cut off from its output while its switch is open
+    tracks {BP0 BP1 BP2 BP3 BP4 BN4 BN3 BN2 BN1 BN0} 19.6 0.55 metal5
     track VDDT 18.2
 
     # the switch drains meet just under the switches
     track OUTP 25.0
     track OUTN 25.0
 
-    # the decoder at the edge, so that only static lines cross the input pairs
+    # the load band and the decoder at the left edge, so that the SR latch can end the slice beside
+    # its Q port and only static lines cross the input pairs; the trim and reference tracks pass
+    # over the band between its metal3 straps
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         edge_port TRIM$bit TRIM$bit [expr {$xl + 0.15}]
     }
-    set x [decoder [expr {$xl + 1.0}]]
-    set xdecoder $xl
+    set x [band $xl]
+    set xdecoder $x
+    set x [decoder [expr {$x + 1.0}]]
 
-    # the shared input lines and the dummy track's way down to the VSS rail
-    shared INP [expr {$x + 0.8}] p.INP
-    shared INN [expr {$x + 1.6}] p.INN
-    shared NBIAS [expr {$x + 2.4}] p.NBIAS
+    # the shared input lines on metal4 under the branch lines, and the dummy track's way down to the VSS rail
+    shared INP [expr {$x + 0.8}] p.INP metal4
+    shared INN [expr {$x + 1.6}] p.INN metal4
+    shared NBIAS [expr {$x + 2.4}] p.NBIAS metal4
     drop VSS [expr {$x + 3.2}] [expr {$rail - 0.2}] p.VSS
     set x [inputs [expr {$x + 4.6}]]
     edge_port REFP p.REFP [expr {$xl + 0.15}]
@@ -919,20 +986,15 @@ if {[catch {
     set xcluster $x
     set x [cluster [expr {$x + 1.0}]]
 
-    # the clock lines behind the latch on metal4, under the metal5 branch lines
+    # the clock lines ahead of the latch, away from the SR latch inputs
     set xlatch $x
-    set x [latch [expr {$x + 2.0}]]
-    shared STROBE [expr {$x + 0.6}] STROBE metal4
-    shared CONNECT [expr {$x + 1.4}] CONNECT metal4
+    shared STROBE [expr {$x + 0.8}] STROBE metal4
+    shared CONNECT [expr {$x + 1.6}] CONNECT metal4
+    set x [latch [expr {$x + 3.2}]]
     set centre [expr {([lindex $dev(xa2,strips) end] + [lindex $dev(xb1,strips) 0]) / 2.0}]
-    set mswp_source [lindex [strips_of mswp s] 0]
-    set mswn_source [lindex [strips_of mswn s] 0]
-    via4 $mswp_source $outy(DP)
-    up_to_line PREN $mswn_source [expr {$dev(mswn,d0) + 0.5}] DN
-    output_lines [expr {$centre - 2.6}] [expr {$centre + 2.6}] [list DN $mswn_source DP $mswp_source]
-    set x [sr_latch [expr {$x + 2.6}]]
-    set xband $x
-    set x [band $x]
+    set ends [list DN [lindex [strips_of mswn s] 0] DP [lindex [strips_of mswp s] 0]]
+    output_lines [expr {$centre - 2.5}] [expr {$centre + 2.5}] $ends
+    set x [sr_latch [expr {$x + 1.0}]]
     set xr [expr {$x + 1.0}]
     edge_port Q Q [expr {$xr - 0.15}]
 
@@ -952,7 +1014,7 @@ if {[catch {
     set ywell [expr {$yp - [lindex $size(sw4) 0] - 0.5}]
     rect nwell $xdecoder $ywell $xcluster $height
     rect nwell [lindex $switch_well 0] $ywell [lindex $switch_well 1] $height
-    rect nwell $xlatch [expr {$yp - 6.0}] $xband $height
+    rect nwell $xlatch [expr {$yp - 6.0}] $xr $height
     rect nwell $xl [expr {$height - $rail - 0.5}] $xr $height
     rect nsubdiff [expr {$xl + 0.3}] [expr {$height - $rail + 0.25}] [expr {$xr - 0.3}] [expr {$height - 0.25}]
     rect nsubdiffcont [expr {$xl + 0.4}] [expr {$height - $rail + 0.32}] [expr {$xr - 0.4}] [expr {$height - 0.32}]
