@@ -101,7 +101,7 @@ Characteristics
 ---------------
 
 Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a clean clone of revision
-5df46d2, on the schematic. The limits are the
+c040f53, on the schematic. The limits are the
 specification's. Rows not met are marked.
 
 .. list-table::
@@ -121,7 +121,7 @@ specification's. Rows not met are marked.
      - convert
    * - Conversion, uniform 750 MS/s (stretch)
      - 0 wrong codes
-     - 23 of 32, not met
+     - 0 of 32
      - convert
    * - Power, uniform 500 MS/s
      - 8 mW
@@ -129,7 +129,7 @@ specification's. Rows not met are marked.
      - convert
    * - Power-down supply current, clock running
      - 5 uA
-     - 0.25 uA
+     - 1.66 uA
      - wakeup
    * - Wake-up, PD release to first correct code, FACTOR 5
      - 100 ns
@@ -137,15 +137,15 @@ specification's. Rows not met are marked.
      - wakeup
    * - Comparator offset sigma before trim, comparator 15
      - 6 mV
-     - 7.91 mV, not met
+     - 4.27 mV
      - offset, 20 samples
    * - Latency
      -
-     - 1.5 clock periods, CODE loaded on the rising CLK edge
+     - 1.5 clock periods to the loading edge; CODE taken on the next rising CLK edge
      -
    * - Input capacitance seen by the hold node, each side
      -
-     - fifteen preamp gates, W = 10 um, L = 0.5 um, 2 fingers
+     - fifteen preamps, each two 24/0.2 um pair devices and a 12/0.2 um neutralizing dummy
      -
 
 Trim
@@ -163,13 +163,13 @@ comparator's offset and trim code in parallel.
      - tt, 4 samples
    * - Largest step over every code
      - 2 mV
-     - 1.71 mV
+     - 1.49 mV
    * - Least reach either side of zero
      - 24 mV
-     - 25.2 mV
+     - 32.2 mV
    * - Largest residual after trim, code chosen by the comparator's own decisions
      - 1.5 mV
-     - 0.91 mV
+     - 0.81 mV
 
 In the same run the least reach falls to 22.1 mV at ss_cold and 23.05 mV at ff_cold over 4 samples,
 below the specification's 24 mV. The residual stays at or below 1.09 mV at every corner.

@@ -24,73 +24,67 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision 5df46d2. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision c040f53. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
 that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every
 figure of the converter comes from the schematic: the leaf cells as xschem netlists with junction
 areas and estimated wire capacitance, and the sampler as synthesised kit cells. The verdicts were
-SIGNOFF OPEN for the slice and SIGNOFF ERROR for the converter, because the wake-up run at ss_hot
-stopped at its operating point. The wake-up bench now starts from zero (uic) for that reason, and the
-figures of that bench after the change are given below the table. Every row that misses is on the
-pending list with its reason.
+SIGNOFF OPEN for the slice and for the converter. Every row that misses is on the pending list with
+its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 codes | 0 |  |  |  | schematic |
-| function | at most 0 codes | 0 | 29 | 31 | 0 | schematic |
-| function_750 | at most 0 codes | 23 |  |  |  | schematic |
-| power | at most 8 mW | 7.203 |  |  |  | schematic |
-| offset_sigma | at most 6 mV | 7.913 | 6.974 | 7.567 | 8.504 | schematic |
-| trim_residual | at most 1.5 mV | 0.9062 | 1.094 | 0.8438 | 0.9062 | schematic |
-| trim_step | at most 2 mV | 1.713 | 1.61 | 1.781 | 1.706 | schematic |
-| trim_range | at least 24 mV | 25.18 | 22.09 | 27.6 | 23.05 | schematic |
-| pd_current | at most 5 uA | 0.2464 |  |  |  | schematic |
+| function | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
+| function_750 | at most 0 codes | 0 |  |  |  | schematic |
+| power | at most 8 mW | 7.198 |  |  |  | schematic |
+| offset_sigma | at most 6 mV | 4.27 | 4.003 | 4.226 | 4.345 | schematic |
+| trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.9375 | 0.8125 | schematic |
+| trim_step | at most 2 mV | 1.492 | 1.215 | 1.552 | 1.394 | schematic |
+| trim_range | at least 24 mV | 32.21 | 27.18 | 35.57 | 28.89 | schematic |
+| pd_current | at most 5 uA | 1.657 |  |  |  | schematic |
+| wakeup | at most 100 ns | 55.36 | 57.39 | 57.38 | 55.34 | schematic |
 | logic_bench | at most 0 failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 outputs | 0 |  |  |  | configured |
-| th_stress_convert | at most 1.5 V | 1.302 | 1.355 | 1.291 | 1.388 | schematic |
-| wakeup_codes_low | at most 0 codes |  | 0 |  |  | schematic |
-| wakeup_low | at most 100 ns |  | 57.38 |  |  | schematic |
+| th_stress_convert | at most 1.5 V | 1.299 | 1.35 | 1.299 | 1.392 | schematic |
+| th_stress_wakeup | at most 1.5 V | 1.273 | 1.321 | 1.272 | 1.388 | schematic |
+| wakeup_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
 | compressive | at most 0 periods | 0 |  |  |  | schematic |
 | bubble | at most 0 codes | 0 |  |  |  | schematic |
 | encoder_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
-| encoder_setup | at least 0.1 ns | 0.9993 | 0.1883 | 0.2741 | 1.345 | schematic |
-| encoder_hold | at least 50 ps | 557.2 | 996.9 | 914.4 | 361.6 | schematic |
+| encoder_setup | at least 0.1 ns | 1.032 | 0.2122 | 0.3048 | 1.367 | schematic |
+| encoder_hold | at least 50 ps | 539.3 | 968.2 | 885.3 | 350.1 | schematic |
 | encoder_pd | at most 0 outputs | 0 | 0 | 0 | 0 | schematic |
 | strobe_order | at least 30 ps | 149.2 | 241.1 | 236.3 | 98.55 | schematic |
 | sample_order | at least 30 ps | 74.39 | 131.4 | 126.7 | 46.7 | schematic |
 | clock_glitches | at most 0 windows | 0 | 0 | 0 | 0 | schematic |
 | clock_pd | at most 0 outputs | 0 | 0 | 0 | 0 | schematic |
 | tracking | at least 0.9 ns | 0.9661 | 0.9381 | 0.9385 | 0.9761 | schematic |
-| slice_decisions | at most 0 decisions | 0 | 2 | 3 | 0 | schematic |
-| th_gain_error | at most 1 % | 1.946 | 2.978 | 2.237 | 1.954 | schematic |
-| th_turn_on | at most 150 ps | 162 | 273.9 | 275.9 | 107.5 | schematic |
-| th_drift | at most 1 mV | 1.282 | 1.302 | 1.469 | 2.126 | schematic |
-| th_stress_block | at most 1.5 V | 1.369 | 1.403 | 1.341 | 1.385 | schematic |
-| hold_drift | at most 1 mV | 0.8332 | 3.284 | 2.677 | 1.95 | schematic |
+| slice_decisions | at most 0 decisions | 0 | 0 | 0 | 0 | schematic |
+| th_gain_error | at most 1 % | 1.023 | 0.214 | 0.5696 | 2.269 | schematic |
+| th_turn_on | at most 150 ps | 164.2 | 276.8 | 278.2 | 109.2 | schematic |
+| th_drift | at most 1 mV | 2.509 | 1.982 | 1.723 | 3.712 | schematic |
+| th_stress_block | at most 1.5 V | 1.363 | 1.394 | 1.336 | 1.382 | schematic |
+| hold_drift | at most 1 mV | 2.058 | 1.906 | 0.9847 | 2.796 | schematic |
 | common_mode | at most 0 codes | 0 |  |  |  | schematic |
-| preamp_gain | at least 2 | 0.8862 | 0.9158 | 0.8664 | 0.8845 | schematic |
-| latch_delay | at most 0.8 ns | 0.5908 | 0.9267 | 0.942 | 0.3984 | schematic |
-| slice_memory | at most 0.5 mV | 0.834 | 3.125 | 3.512 | 0.2783 | schematic |
-| th_settling | at most 1 mV | 0.9629 | 1.798 | 1.868 | 0.7896 | schematic |
+| preamp_gain | at least 2 | 2.441 | 2.752 | 2.182 | 2.698 | schematic |
+| latch_delay | at most 0.8 ns | 0.4508 | 0.7355 | 0.7215 | 0.3011 | schematic |
+| slice_memory | at most 0.5 mV | 0.0206 | 0.05456 | 0.05893 | 0.01002 | schematic |
+| th_settling | at most 1 mV | 0.6048 | 1.245 | 2.229 | 0.4954 | schematic |
 | ladder_error | at most 2 mV | 1.281 | 1.321 | 1.314 | 1.255 | schematic |
 | ladder_switch | at most 2 % | 0.5417 | 0.5812 | 0.5789 | 0.505 | schematic |
 | nbias_settle | at most 40 ns | 24.18 | 25.28 | 27.58 | 21.54 | schematic |
-| tail_margin | at least 50 mV |  | 124.8 |  |  | schematic |
+| latch_offset | at most 4 mV | 3.422 |  |  |  | schematic |
+| tail_margin | at least 50 mV |  | 73.83 |  |  | schematic |
 
-The wake-up rows at tt (55.4 ns, 0 wrong codes, 0.25 uA in power-down) and ss_cold (57.4 ns, 0 wrong
-codes) come from the same run. After the bench was changed to start from zero, with 20 ns of
-power-down before the clock starts, `signoff sim signoff/adc.toml wakeup --corner tt` at revision
-c3bab6f gives 55.4 ns, 0 wrong codes and 1.23 uA in power-down, and an earlier run of the uic deck at
-ss_hot gave 59.4 ns and 0 wrong codes. The power-down figure is higher than the 0.25 uA of the
-operating-point start because the start-up from zero is still settling in the 40 ns window where the
-current is taken. The planted clock-gate fault was checked on a patched clone with the same command:
-637 uA in power-down. Power in uniform mode at 500 MS/s, from the convert bench of that run,
-is 7.20 mW at tt, 5.51 mW at ss_cold, 5.82 mW at ss_hot and 8.78 mW at ff_cold (1.32 V). The
-specification holds power at tt only.
-
-With the revised comparator in the converter, `signoff sim signoff/adc.toml convert --corner C --at
-fclk_mhz=500` at revision 8555e2a reads every code right at all four corners and gives 7.20 mW at tt,
-5.57 mW at ss_cold, 5.91 mW at ss_hot and 8.72 mW at ff_cold (1.32 V); the specification holds power at tt only.
+The converter reads every code right at all four corners, and at 750 MS/s at tt. Power in uniform
+mode at 500 MS/s is 7.20 mW at tt; the specification holds power at tt only, and the convert runs of
+revision 8555e2a gave 5.57 mW at ss_cold, 5.91 mW at ss_hot and 8.72 mW at ff_cold (1.32 V). The
+power-down current of 1.66 uA is taken over the last 40 ns of power-down, with the clock running,
+after a start from zero. The track-and-hold's own rows (settling at the slow corners, turn-on, gain
+error and drift through hold) are still missed. The drawn slice (`signoff/slice.toml`) was run again
+at revision 7b62208 on a clean clone, after its latch region was redrawn, and gave 0 wrong decisions
+at tt and ff_cold and 2 at ss_cold, with DRC, LVS and the layout fault passing.
 
 ### Comparator
 
@@ -215,23 +209,22 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 
 ## CPU time
 
-The run of `.ci/run` above took 258 CPU minutes (user and system time of all its processes, measured
-with `/usr/bin/time`) and 51 minutes of wall time on eight cores, while other simulations shared the
-machine. That is over the 240 CPU minutes that a two-core machine allows in the 120-minute limit.
-After that run the compressive run was cut from 92 to 64 ticks, the wake-up runs by three ticks, and
-the code-3 wake-up run left CI, about 18 CPU minutes by the table below, which brings the whole run
-to about the 240-minute bound and no lower. The 16 trim runs, about 88 CPU minutes, are the largest
-share and the next to shorten; they have not been shortened yet. The table gives the wall time of one run of each bench at tt in that run,
-one ngspice thread a run, while every core was busy; it is an upper bound of the run's CPU time.
+The run of `.ci/run` above (revision c040f53) took 282 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 53 minutes of wall time on eight cores, while other
+simulations shared the machine. That is over the 240 CPU minutes that a two-core machine allows in
+the 120-minute limit. The trim runs now take about 4.4 minutes each, the 16 of them about 70 CPU
+minutes, and the five convert runs about 65; neither has been shortened further yet. The table gives
+the wall time of one run of each bench at tt from earlier runs, one ngspice thread a run, while every
+core was busy; it is an upper bound of the run's CPU time.
 
 | Bench | Runs in CI | One run at tt | Plan |
 |---|---|---|---|
 | convert | 5 (4 corners and 750 MS/s) | 17 min (13.7 min at ss_cold) | 10 min |
 | wakeup | 4 | 11 min (before its end was cut by 3 ticks) | 6 min |
-| compressive | 1 | 18 min (92 ticks; 64 since) | 5 min |
+| compressive | 1 | 18 min (92 ticks; 64 now) | 5 min |
 | common_mode | 2 | 10 min | |
 | bubble | 1 | 8.5 min | |
-| trim | 16 (4 samples at 4 corners) | 5 to 6 min | 3 min |
+| trim | 16 (4 samples at 4 corners) | 4.4 min | 3 min |
 | offset | 80 (20 samples at 4 corners) | 7 s | 30 s |
 | encoder | 4 | 3.4 min | |
 | track_hold | 4 | 32 s | |
