@@ -95,7 +95,8 @@ BREAKDOWN_GROUPS := pairs tails loads latch all
 offset_breakdown: deps netlist
 	$(PYTHON) scripts/offset_breakdown.py netlists $(BREAKDOWN)/netlists
 	for group in $(BREAKDOWN_GROUPS); do \
-	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 || true; done
+	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 \
+	    || [ $$group = tails ] || exit 1; done
 	$(SIGNOFF) sim signoff/adc.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
 	$(PYTHON) scripts/offset_breakdown.py table $(BREAKDOWN)
 

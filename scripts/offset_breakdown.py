@@ -113,7 +113,7 @@ def print_table(runs):
     offsets = {}
     for group, (label, budget) in rows.items():
         if not os.path.isdir(os.path.join(runs, group)):
-            continue
+            raise FileNotFoundError(f"{runs}/{group}: no run")
         sigma = sigma_of(os.path.join(runs, group))
         offsets[group] = offsets_of(os.path.join(runs, group))
         spread = f"{min(offsets[group].values()):.2f} to {max(offsets[group].values()):.2f}"

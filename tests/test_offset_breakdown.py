@@ -55,3 +55,8 @@ def test_offsets_read_per_sample(tmp_path):
         sample.mkdir(parents=True)
         (sample / "run.log").write_text(f"noise\noffset_mv = {value}\n")
     assert offset_breakdown.offsets_of(str(tmp_path)) == {"tt_1": 1.5, "tt_2": -2.25}
+
+
+def test_table_fails_on_a_missing_group(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        offset_breakdown.print_table(str(tmp_path))
