@@ -12,7 +12,7 @@ STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-all: netlist sampler layout
+all: netlist sampler layout extracted
 
 netlist: $(NETLISTS)
 
@@ -39,10 +39,19 @@ build/layout/slice_comparator.gds: layout/comparator.tcl layout/extblock.py
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/slice_comparator.gds
 
+# the converter benches simulate the drawn slice from Magic's extraction, with the couplings under
+# 50 aF moved to ground at both ends (scripts/reduce_couplings.py says why); signoff/slice.toml
+# judges the slice on the whole extraction
+extracted: build/extracted/slice_comparator_reduced.spice
+
+build/extracted/slice_comparator_reduced.spice: build/layout/slice_comparator.gds build/xschem/slice_comparator.spice scripts/reduce_couplings.py
+	$(SIGNOFF) extract signoff/slice.toml slice_comparator
+	$(PYTHON) scripts/reduce_couplings.py build/extracted/slice_comparator.spice $@ --threshold-af 50
+
 doc/slice_layout.png: build/layout/slice_comparator.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py $< $@
 
-.PHONY: layout
+.PHONY: layout extracted
 
 # sampler synthesised into kit cells
 STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -87,7 +96,8 @@ crossings: deps all
 .PHONY: deps pytest convert test crossings
 
 # offset of the revised comparator by device group at tt, outside CI, about 10 minutes; the netlist
-# copies sit in their own folder because signoff empties its output folder
+# copies sit in their own folder because signoff empties its output folder, and every run takes the
+# schematics, whose device names the groups are chosen by
 BREAKDOWN := build/breakdown
 BREAKDOWN_GROUPS := pairs tails loads latch all
 
@@ -95,9 +105,9 @@ BREAKDOWN_GROUPS := pairs tails loads latch all
 offset_breakdown: deps netlist
 	$(PYTHON) scripts/offset_breakdown.py netlists $(BREAKDOWN)/netlists
 	for group in $(BREAKDOWN_GROUPS); do \
-	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 \
+	  $(SIGNOFF) sim $(BREAKDOWN)/netlists/$$group.toml offset --schematic --corner tt --samples 20 --out $(BREAKDOWN)/$$group -j 2 \
 	    || [ $$group = tails ] || exit 1; done
-	$(SIGNOFF) sim signoff/adc.toml offset --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
+	$(SIGNOFF) sim signoff/adc.toml offset --schematic --corner tt --samples 20 --out $(BREAKDOWN)/every -j 2
 	$(PYTHON) scripts/offset_breakdown.py table $(BREAKDOWN)
 
 .PHONY: offset_breakdown

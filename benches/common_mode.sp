@@ -24,9 +24,7 @@ Vfactor2 factor2 0 0
 Vfactor1 factor1 0 0
 Vfactor0 factor0 0 0
 
-* whole-converter runs relax reltol to the default and let idle stretches take 100 ps steps,
-* which halves the CPU time, because every code is decided at least 12.5 mV from a threshold
-.option reltol=1e-3
+* idle stretches take 100 ps steps
 .tran 25p {tstop} 0 100p
 
 .control

@@ -1,4 +1,8 @@
 * converter bench fixture: supplies, references, clock, bias, the macro and its loads
+
+* whole-converter runs take the default reltol and trapezoidal integration, which cut the CPU time by
+* more than half, because every code is decided at least 12.5 mV from a threshold
+.option reltol=1e-3 method=trap
 .include spice/flash_adc.spice
 .include spice/comparator_array.spice
 .include build/sampler/sampler.spice

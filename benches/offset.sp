@@ -47,25 +47,22 @@ vtrim trim0 0 0
 xdut vdd vss inp inn refp refn nbias trim5 trim0 trim0 trim0 trim0 trim0 strobe connect q slice_comparator
 xload qb q vdd vss sg13g2_inv_1
 
-.control
-save v(q) v(vdd) v(decide_at)
+* one preamp tail device copied at NBIAS, for its saturation voltage; the extracted slice is flat
+* and keeps no device names
+vreplica replica_drain 0 0.3
+xreplica replica_drain nbias vss vss sg13_lv_nmos w=10u l=0.4u ng=2
 
-* saturation margin of the lower tail at the threshold
+.control
+* operating point at the threshold; tail_margin.py takes the tail nodes from it
 op
-let vds_a = @n.xdut.x1.xmta1.nsg13_lv_nmos[vds]
-let vds_b = @n.xdut.x1.xmtb1.nsg13_lv_nmos[vds]
-let sat_a = @n.xdut.x1.xmta1.nsg13_lv_nmos[vdss]
-let sat_b = @n.xdut.x1.xmtb1.nsg13_lv_nmos[vdss]
-let margin = vds_a - sat_a
-if (vds_b - sat_b) lt margin
-  let margin = vds_b - sat_b
-end
+let replica_vdss = @n.xreplica.nsg13_lv_nmos[vdss]
+print all > tail_op.txt
 let supply = v(vdd)
 let decide_at = v(decide_at) * 1e-9
+save v(q) v(vdd) v(decide_at)
 
 * bisection, Q high means the input lies above the threshold
 setplot const
-let tail_margin_mv = 1e3 * op1.margin
 let half = op1.supply / 2
 let decide = op1.decide_at
 let stop = decide + 0.05n
@@ -91,7 +88,6 @@ end
 let offset_mv = 1e3 * (low + high) / 2
 let resolution_mv = 1e3 * (high - low)
 print offset_mv
-print tail_margin_mv
 print resolution_mv
 .endc
 .end

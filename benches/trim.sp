@@ -33,6 +33,18 @@ vstrobe strobe_src 0 pwl(0 0 {strobe_rise} 0 {strobe_rise + tedge} {vdd})
 rconnect connect_src connect 100
 rstrobe strobe_src strobe 100
 
+* trim pin levels from a signed code, magnitude on trim4 to trim0 and sign on trim5;
+* between whole codes the levels move linearly, because newton fails on a whole step and
+* the dc sweep would fall back to a fresh operating point at every code
+.func fraction(code) {code - floor(code)}
+.func bitlevel(code, weight) {vdd * (floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight)))}
+.func signlevel(code) {vdd * (code >= 0)}
+.func trimbit(code, weight) {(1 - fraction(code)) * bitlevel(floor(code), weight) + fraction(code) * bitlevel(floor(code) + 1, weight)}
+.func trimsign(code) {(1 - fraction(code)) * signlevel(floor(code)) + fraction(code) * signlevel(floor(code) + 1)}
+
+* code added to every comparator's own, swept by the dc analysis
+vsweep sweep 0 0
+
 * comparators, each with its own input at its own threshold and its own trim pins
 vinp1 heldp1 0 0.662500
 vinn1 heldn1 0 0.837500
@@ -40,12 +52,13 @@ rinp1 heldp1 inp1 100
 rinn1 heldn1 inn1 100
 chp1 inp1 vss 0.45p
 chn1 inn1 vss 0.45p
-vtrim0c1 trim0c1 0 0
-vtrim1c1 trim1c1 0 0
-vtrim2c1 trim2c1 0 0
-vtrim3c1 trim3c1 0 0
-vtrim4c1 trim4c1 0 0
-vtrim5c1 trim5c1 0 {vdd}
+vcode1 code1 0 0
+btrim0c1 trim0c1 0 v = trimbit(v(sweep) + v(code1), 1)
+btrim1c1 trim1c1 0 v = trimbit(v(sweep) + v(code1), 2)
+btrim2c1 trim2c1 0 v = trimbit(v(sweep) + v(code1), 4)
+btrim3c1 trim3c1 0 v = trimbit(v(sweep) + v(code1), 8)
+btrim4c1 trim4c1 0 v = trimbit(v(sweep) + v(code1), 16)
+btrim5c1 trim5c1 0 v = trimsign(v(sweep) + v(code1))
 xcomparator1 vdd vss inp1 inn1 tap1 tap15 nbias trim5c1 trim4c1 trim3c1 trim2c1 trim1c1 trim0c1 strobe connect q1 slice_comparator
 xload1 qb1 q1 vdd vss sg13g2_inv_1
 vinp2 heldp2 0 0.675000
@@ -54,12 +67,13 @@ rinp2 heldp2 inp2 100
 rinn2 heldn2 inn2 100
 chp2 inp2 vss 0.45p
 chn2 inn2 vss 0.45p
-vtrim0c2 trim0c2 0 0
-vtrim1c2 trim1c2 0 0
-vtrim2c2 trim2c2 0 0
-vtrim3c2 trim3c2 0 0
-vtrim4c2 trim4c2 0 0
-vtrim5c2 trim5c2 0 {vdd}
+vcode2 code2 0 0
+btrim0c2 trim0c2 0 v = trimbit(v(sweep) + v(code2), 1)
+btrim1c2 trim1c2 0 v = trimbit(v(sweep) + v(code2), 2)
+btrim2c2 trim2c2 0 v = trimbit(v(sweep) + v(code2), 4)
+btrim3c2 trim3c2 0 v = trimbit(v(sweep) + v(code2), 8)
+btrim4c2 trim4c2 0 v = trimbit(v(sweep) + v(code2), 16)
+btrim5c2 trim5c2 0 v = trimsign(v(sweep) + v(code2))
 xcomparator2 vdd vss inp2 inn2 tap2 tap14 nbias trim5c2 trim4c2 trim3c2 trim2c2 trim1c2 trim0c2 strobe connect q2 slice_comparator
 xload2 qb2 q2 vdd vss sg13g2_inv_1
 vinp3 heldp3 0 0.687500
@@ -68,12 +82,13 @@ rinp3 heldp3 inp3 100
 rinn3 heldn3 inn3 100
 chp3 inp3 vss 0.45p
 chn3 inn3 vss 0.45p
-vtrim0c3 trim0c3 0 0
-vtrim1c3 trim1c3 0 0
-vtrim2c3 trim2c3 0 0
-vtrim3c3 trim3c3 0 0
-vtrim4c3 trim4c3 0 0
-vtrim5c3 trim5c3 0 {vdd}
+vcode3 code3 0 0
+btrim0c3 trim0c3 0 v = trimbit(v(sweep) + v(code3), 1)
+btrim1c3 trim1c3 0 v = trimbit(v(sweep) + v(code3), 2)
+btrim2c3 trim2c3 0 v = trimbit(v(sweep) + v(code3), 4)
+btrim3c3 trim3c3 0 v = trimbit(v(sweep) + v(code3), 8)
+btrim4c3 trim4c3 0 v = trimbit(v(sweep) + v(code3), 16)
+btrim5c3 trim5c3 0 v = trimsign(v(sweep) + v(code3))
 xcomparator3 vdd vss inp3 inn3 tap3 tap13 nbias trim5c3 trim4c3 trim3c3 trim2c3 trim1c3 trim0c3 strobe connect q3 slice_comparator
 xload3 qb3 q3 vdd vss sg13g2_inv_1
 vinp4 heldp4 0 0.700000
@@ -82,12 +97,13 @@ rinp4 heldp4 inp4 100
 rinn4 heldn4 inn4 100
 chp4 inp4 vss 0.45p
 chn4 inn4 vss 0.45p
-vtrim0c4 trim0c4 0 0
-vtrim1c4 trim1c4 0 0
-vtrim2c4 trim2c4 0 0
-vtrim3c4 trim3c4 0 0
-vtrim4c4 trim4c4 0 0
-vtrim5c4 trim5c4 0 {vdd}
+vcode4 code4 0 0
+btrim0c4 trim0c4 0 v = trimbit(v(sweep) + v(code4), 1)
+btrim1c4 trim1c4 0 v = trimbit(v(sweep) + v(code4), 2)
+btrim2c4 trim2c4 0 v = trimbit(v(sweep) + v(code4), 4)
+btrim3c4 trim3c4 0 v = trimbit(v(sweep) + v(code4), 8)
+btrim4c4 trim4c4 0 v = trimbit(v(sweep) + v(code4), 16)
+btrim5c4 trim5c4 0 v = trimsign(v(sweep) + v(code4))
 xcomparator4 vdd vss inp4 inn4 tap4 tap12 nbias trim5c4 trim4c4 trim3c4 trim2c4 trim1c4 trim0c4 strobe connect q4 slice_comparator
 xload4 qb4 q4 vdd vss sg13g2_inv_1
 vinp5 heldp5 0 0.712500
@@ -96,12 +112,13 @@ rinp5 heldp5 inp5 100
 rinn5 heldn5 inn5 100
 chp5 inp5 vss 0.45p
 chn5 inn5 vss 0.45p
-vtrim0c5 trim0c5 0 0
-vtrim1c5 trim1c5 0 0
-vtrim2c5 trim2c5 0 0
-vtrim3c5 trim3c5 0 0
-vtrim4c5 trim4c5 0 0
-vtrim5c5 trim5c5 0 {vdd}
+vcode5 code5 0 0
+btrim0c5 trim0c5 0 v = trimbit(v(sweep) + v(code5), 1)
+btrim1c5 trim1c5 0 v = trimbit(v(sweep) + v(code5), 2)
+btrim2c5 trim2c5 0 v = trimbit(v(sweep) + v(code5), 4)
+btrim3c5 trim3c5 0 v = trimbit(v(sweep) + v(code5), 8)
+btrim4c5 trim4c5 0 v = trimbit(v(sweep) + v(code5), 16)
+btrim5c5 trim5c5 0 v = trimsign(v(sweep) + v(code5))
 xcomparator5 vdd vss inp5 inn5 tap5 tap11 nbias trim5c5 trim4c5 trim3c5 trim2c5 trim1c5 trim0c5 strobe connect q5 slice_comparator
 xload5 qb5 q5 vdd vss sg13g2_inv_1
 vinp6 heldp6 0 0.725000
@@ -110,12 +127,13 @@ rinp6 heldp6 inp6 100
 rinn6 heldn6 inn6 100
 chp6 inp6 vss 0.45p
 chn6 inn6 vss 0.45p
-vtrim0c6 trim0c6 0 0
-vtrim1c6 trim1c6 0 0
-vtrim2c6 trim2c6 0 0
-vtrim3c6 trim3c6 0 0
-vtrim4c6 trim4c6 0 0
-vtrim5c6 trim5c6 0 {vdd}
+vcode6 code6 0 0
+btrim0c6 trim0c6 0 v = trimbit(v(sweep) + v(code6), 1)
+btrim1c6 trim1c6 0 v = trimbit(v(sweep) + v(code6), 2)
+btrim2c6 trim2c6 0 v = trimbit(v(sweep) + v(code6), 4)
+btrim3c6 trim3c6 0 v = trimbit(v(sweep) + v(code6), 8)
+btrim4c6 trim4c6 0 v = trimbit(v(sweep) + v(code6), 16)
+btrim5c6 trim5c6 0 v = trimsign(v(sweep) + v(code6))
 xcomparator6 vdd vss inp6 inn6 tap6 tap10 nbias trim5c6 trim4c6 trim3c6 trim2c6 trim1c6 trim0c6 strobe connect q6 slice_comparator
 xload6 qb6 q6 vdd vss sg13g2_inv_1
 vinp7 heldp7 0 0.737500
@@ -124,12 +142,13 @@ rinp7 heldp7 inp7 100
 rinn7 heldn7 inn7 100
 chp7 inp7 vss 0.45p
 chn7 inn7 vss 0.45p
-vtrim0c7 trim0c7 0 0
-vtrim1c7 trim1c7 0 0
-vtrim2c7 trim2c7 0 0
-vtrim3c7 trim3c7 0 0
-vtrim4c7 trim4c7 0 0
-vtrim5c7 trim5c7 0 {vdd}
+vcode7 code7 0 0
+btrim0c7 trim0c7 0 v = trimbit(v(sweep) + v(code7), 1)
+btrim1c7 trim1c7 0 v = trimbit(v(sweep) + v(code7), 2)
+btrim2c7 trim2c7 0 v = trimbit(v(sweep) + v(code7), 4)
+btrim3c7 trim3c7 0 v = trimbit(v(sweep) + v(code7), 8)
+btrim4c7 trim4c7 0 v = trimbit(v(sweep) + v(code7), 16)
+btrim5c7 trim5c7 0 v = trimsign(v(sweep) + v(code7))
 xcomparator7 vdd vss inp7 inn7 tap7 tap9 nbias trim5c7 trim4c7 trim3c7 trim2c7 trim1c7 trim0c7 strobe connect q7 slice_comparator
 xload7 qb7 q7 vdd vss sg13g2_inv_1
 vinp8 heldp8 0 0.750000
@@ -138,12 +157,13 @@ rinp8 heldp8 inp8 100
 rinn8 heldn8 inn8 100
 chp8 inp8 vss 0.45p
 chn8 inn8 vss 0.45p
-vtrim0c8 trim0c8 0 0
-vtrim1c8 trim1c8 0 0
-vtrim2c8 trim2c8 0 0
-vtrim3c8 trim3c8 0 0
-vtrim4c8 trim4c8 0 0
-vtrim5c8 trim5c8 0 {vdd}
+vcode8 code8 0 0
+btrim0c8 trim0c8 0 v = trimbit(v(sweep) + v(code8), 1)
+btrim1c8 trim1c8 0 v = trimbit(v(sweep) + v(code8), 2)
+btrim2c8 trim2c8 0 v = trimbit(v(sweep) + v(code8), 4)
+btrim3c8 trim3c8 0 v = trimbit(v(sweep) + v(code8), 8)
+btrim4c8 trim4c8 0 v = trimbit(v(sweep) + v(code8), 16)
+btrim5c8 trim5c8 0 v = trimsign(v(sweep) + v(code8))
 xcomparator8 vdd vss inp8 inn8 tap8 tap8 nbias trim5c8 trim4c8 trim3c8 trim2c8 trim1c8 trim0c8 strobe connect q8 slice_comparator
 xload8 qb8 q8 vdd vss sg13g2_inv_1
 vinp9 heldp9 0 0.762500
@@ -152,12 +172,13 @@ rinp9 heldp9 inp9 100
 rinn9 heldn9 inn9 100
 chp9 inp9 vss 0.45p
 chn9 inn9 vss 0.45p
-vtrim0c9 trim0c9 0 0
-vtrim1c9 trim1c9 0 0
-vtrim2c9 trim2c9 0 0
-vtrim3c9 trim3c9 0 0
-vtrim4c9 trim4c9 0 0
-vtrim5c9 trim5c9 0 {vdd}
+vcode9 code9 0 0
+btrim0c9 trim0c9 0 v = trimbit(v(sweep) + v(code9), 1)
+btrim1c9 trim1c9 0 v = trimbit(v(sweep) + v(code9), 2)
+btrim2c9 trim2c9 0 v = trimbit(v(sweep) + v(code9), 4)
+btrim3c9 trim3c9 0 v = trimbit(v(sweep) + v(code9), 8)
+btrim4c9 trim4c9 0 v = trimbit(v(sweep) + v(code9), 16)
+btrim5c9 trim5c9 0 v = trimsign(v(sweep) + v(code9))
 xcomparator9 vdd vss inp9 inn9 tap9 tap7 nbias trim5c9 trim4c9 trim3c9 trim2c9 trim1c9 trim0c9 strobe connect q9 slice_comparator
 xload9 qb9 q9 vdd vss sg13g2_inv_1
 vinp10 heldp10 0 0.775000
@@ -166,12 +187,13 @@ rinp10 heldp10 inp10 100
 rinn10 heldn10 inn10 100
 chp10 inp10 vss 0.45p
 chn10 inn10 vss 0.45p
-vtrim0c10 trim0c10 0 0
-vtrim1c10 trim1c10 0 0
-vtrim2c10 trim2c10 0 0
-vtrim3c10 trim3c10 0 0
-vtrim4c10 trim4c10 0 0
-vtrim5c10 trim5c10 0 {vdd}
+vcode10 code10 0 0
+btrim0c10 trim0c10 0 v = trimbit(v(sweep) + v(code10), 1)
+btrim1c10 trim1c10 0 v = trimbit(v(sweep) + v(code10), 2)
+btrim2c10 trim2c10 0 v = trimbit(v(sweep) + v(code10), 4)
+btrim3c10 trim3c10 0 v = trimbit(v(sweep) + v(code10), 8)
+btrim4c10 trim4c10 0 v = trimbit(v(sweep) + v(code10), 16)
+btrim5c10 trim5c10 0 v = trimsign(v(sweep) + v(code10))
 xcomparator10 vdd vss inp10 inn10 tap10 tap6 nbias trim5c10 trim4c10 trim3c10 trim2c10 trim1c10 trim0c10 strobe connect q10 slice_comparator
 xload10 qb10 q10 vdd vss sg13g2_inv_1
 vinp11 heldp11 0 0.787500
@@ -180,12 +202,13 @@ rinp11 heldp11 inp11 100
 rinn11 heldn11 inn11 100
 chp11 inp11 vss 0.45p
 chn11 inn11 vss 0.45p
-vtrim0c11 trim0c11 0 0
-vtrim1c11 trim1c11 0 0
-vtrim2c11 trim2c11 0 0
-vtrim3c11 trim3c11 0 0
-vtrim4c11 trim4c11 0 0
-vtrim5c11 trim5c11 0 {vdd}
+vcode11 code11 0 0
+btrim0c11 trim0c11 0 v = trimbit(v(sweep) + v(code11), 1)
+btrim1c11 trim1c11 0 v = trimbit(v(sweep) + v(code11), 2)
+btrim2c11 trim2c11 0 v = trimbit(v(sweep) + v(code11), 4)
+btrim3c11 trim3c11 0 v = trimbit(v(sweep) + v(code11), 8)
+btrim4c11 trim4c11 0 v = trimbit(v(sweep) + v(code11), 16)
+btrim5c11 trim5c11 0 v = trimsign(v(sweep) + v(code11))
 xcomparator11 vdd vss inp11 inn11 tap11 tap5 nbias trim5c11 trim4c11 trim3c11 trim2c11 trim1c11 trim0c11 strobe connect q11 slice_comparator
 xload11 qb11 q11 vdd vss sg13g2_inv_1
 vinp12 heldp12 0 0.800000
@@ -194,12 +217,13 @@ rinp12 heldp12 inp12 100
 rinn12 heldn12 inn12 100
 chp12 inp12 vss 0.45p
 chn12 inn12 vss 0.45p
-vtrim0c12 trim0c12 0 0
-vtrim1c12 trim1c12 0 0
-vtrim2c12 trim2c12 0 0
-vtrim3c12 trim3c12 0 0
-vtrim4c12 trim4c12 0 0
-vtrim5c12 trim5c12 0 {vdd}
+vcode12 code12 0 0
+btrim0c12 trim0c12 0 v = trimbit(v(sweep) + v(code12), 1)
+btrim1c12 trim1c12 0 v = trimbit(v(sweep) + v(code12), 2)
+btrim2c12 trim2c12 0 v = trimbit(v(sweep) + v(code12), 4)
+btrim3c12 trim3c12 0 v = trimbit(v(sweep) + v(code12), 8)
+btrim4c12 trim4c12 0 v = trimbit(v(sweep) + v(code12), 16)
+btrim5c12 trim5c12 0 v = trimsign(v(sweep) + v(code12))
 xcomparator12 vdd vss inp12 inn12 tap12 tap4 nbias trim5c12 trim4c12 trim3c12 trim2c12 trim1c12 trim0c12 strobe connect q12 slice_comparator
 xload12 qb12 q12 vdd vss sg13g2_inv_1
 vinp13 heldp13 0 0.812500
@@ -208,12 +232,13 @@ rinp13 heldp13 inp13 100
 rinn13 heldn13 inn13 100
 chp13 inp13 vss 0.45p
 chn13 inn13 vss 0.45p
-vtrim0c13 trim0c13 0 0
-vtrim1c13 trim1c13 0 0
-vtrim2c13 trim2c13 0 0
-vtrim3c13 trim3c13 0 0
-vtrim4c13 trim4c13 0 0
-vtrim5c13 trim5c13 0 {vdd}
+vcode13 code13 0 0
+btrim0c13 trim0c13 0 v = trimbit(v(sweep) + v(code13), 1)
+btrim1c13 trim1c13 0 v = trimbit(v(sweep) + v(code13), 2)
+btrim2c13 trim2c13 0 v = trimbit(v(sweep) + v(code13), 4)
+btrim3c13 trim3c13 0 v = trimbit(v(sweep) + v(code13), 8)
+btrim4c13 trim4c13 0 v = trimbit(v(sweep) + v(code13), 16)
+btrim5c13 trim5c13 0 v = trimsign(v(sweep) + v(code13))
 xcomparator13 vdd vss inp13 inn13 tap13 tap3 nbias trim5c13 trim4c13 trim3c13 trim2c13 trim1c13 trim0c13 strobe connect q13 slice_comparator
 xload13 qb13 q13 vdd vss sg13g2_inv_1
 vinp14 heldp14 0 0.825000
@@ -222,12 +247,13 @@ rinp14 heldp14 inp14 100
 rinn14 heldn14 inn14 100
 chp14 inp14 vss 0.45p
 chn14 inn14 vss 0.45p
-vtrim0c14 trim0c14 0 0
-vtrim1c14 trim1c14 0 0
-vtrim2c14 trim2c14 0 0
-vtrim3c14 trim3c14 0 0
-vtrim4c14 trim4c14 0 0
-vtrim5c14 trim5c14 0 {vdd}
+vcode14 code14 0 0
+btrim0c14 trim0c14 0 v = trimbit(v(sweep) + v(code14), 1)
+btrim1c14 trim1c14 0 v = trimbit(v(sweep) + v(code14), 2)
+btrim2c14 trim2c14 0 v = trimbit(v(sweep) + v(code14), 4)
+btrim3c14 trim3c14 0 v = trimbit(v(sweep) + v(code14), 8)
+btrim4c14 trim4c14 0 v = trimbit(v(sweep) + v(code14), 16)
+btrim5c14 trim5c14 0 v = trimsign(v(sweep) + v(code14))
 xcomparator14 vdd vss inp14 inn14 tap14 tap2 nbias trim5c14 trim4c14 trim3c14 trim2c14 trim1c14 trim0c14 strobe connect q14 slice_comparator
 xload14 qb14 q14 vdd vss sg13g2_inv_1
 vinp15 heldp15 0 0.837500
@@ -236,12 +262,13 @@ rinp15 heldp15 inp15 100
 rinn15 heldn15 inn15 100
 chp15 inp15 vss 0.45p
 chn15 inn15 vss 0.45p
-vtrim0c15 trim0c15 0 0
-vtrim1c15 trim1c15 0 0
-vtrim2c15 trim2c15 0 0
-vtrim3c15 trim3c15 0 0
-vtrim4c15 trim4c15 0 0
-vtrim5c15 trim5c15 0 {vdd}
+vcode15 code15 0 0
+btrim0c15 trim0c15 0 v = trimbit(v(sweep) + v(code15), 1)
+btrim1c15 trim1c15 0 v = trimbit(v(sweep) + v(code15), 2)
+btrim2c15 trim2c15 0 v = trimbit(v(sweep) + v(code15), 4)
+btrim3c15 trim3c15 0 v = trimbit(v(sweep) + v(code15), 8)
+btrim4c15 trim4c15 0 v = trimbit(v(sweep) + v(code15), 16)
+btrim5c15 trim5c15 0 v = trimsign(v(sweep) + v(code15))
 xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 trim2c15 trim1c15 trim0c15 strobe connect q15 slice_comparator
 xload15 qb15 q15 vdd vss sg13g2_inv_1
 
@@ -251,20 +278,19 @@ xload15 qb15 q15 vdd vss sg13g2_inv_1
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 .control
-op
-let supply = v(vdd)
-let decide_at = v(decide_at) * 1e-9
-setplot const
-let half = op1.supply / 2
-let level = op1.supply
-let decide = op1.decide_at
+* plain newton fails on this array after its 100 iterations, so every operating point goes
+* straight to gmin stepping, which reaches the same point at half the cost
+option noopiter
+let half = @vdd[dc] / 2
+let decide = @vdecide[dc] * 1e-9
 let stop = decide + 0.05n
-destroy all
 let threshold = vector(15) * 0.025 - 0.175
 let zero = vector(15) * 0
 let base = zero
 let gain = zero + 1
-let shift = zero
+let step_largest = 0
+let reach_down = zero
+let reach_up = zero
 
 * offsets before trim to 2 mV, all 15 bisected together; they only place the static preamps
 let low = zero - 0.032
@@ -361,62 +387,40 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vinn$k = $&negative
 end
 
-* threshold shift of every code, from -31 to +31, same code on all 15
-let code = -31
-let step_largest = 0
-let previous = zero
-while code le 31
-  let magnitude = abs(code)
-  let sign = code ge 0
-  let level5 = level * sign
-  let level4 = level * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
-  let level3 = level * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
-  let level2 = level * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
-  let level1 = level * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
-  let level0 = level * (magnitude - 2 * floor(magnitude / 2))
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter vtrim5c$k = $&level5
-    alter vtrim4c$k = $&level4
-    alter vtrim3c$k = $&level3
-    alter vtrim2c$k = $&level2
-    alter vtrim1c$k = $&level1
-    alter vtrim0c$k = $&level0
-  end
-  op
-  let output = zero
-  let output[0] = v(xcomparator1.prep) - v(xcomparator1.pren)
-  let output[1] = v(xcomparator2.prep) - v(xcomparator2.pren)
-  let output[2] = v(xcomparator3.prep) - v(xcomparator3.pren)
-  let output[3] = v(xcomparator4.prep) - v(xcomparator4.pren)
-  let output[4] = v(xcomparator5.prep) - v(xcomparator5.pren)
-  let output[5] = v(xcomparator6.prep) - v(xcomparator6.pren)
-  let output[6] = v(xcomparator7.prep) - v(xcomparator7.pren)
-  let output[7] = v(xcomparator8.prep) - v(xcomparator8.pren)
-  let output[8] = v(xcomparator9.prep) - v(xcomparator9.pren)
-  let output[9] = v(xcomparator10.prep) - v(xcomparator10.pren)
-  let output[10] = v(xcomparator11.prep) - v(xcomparator11.pren)
-  let output[11] = v(xcomparator12.prep) - v(xcomparator12.pren)
-  let output[12] = v(xcomparator13.prep) - v(xcomparator13.pren)
-  let output[13] = v(xcomparator14.prep) - v(xcomparator14.pren)
-  let output[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
-  let const.shift = -(output - const.base) / const.gain
-  setplot const
-  destroy all
-  if code gt -31
-    let largest = vecmax(abs(shift - previous))
-    if largest gt step_largest
-      let step_largest = largest
-    end
-  end
-  if code eq -31
-    let reach_down = -shift
-  end
-  if code eq 31
-    let reach_up = shift
-  end
-  let previous = shift
-  let code = code + 1
+* threshold shift of every code, from -31 to +31, same code on all 15, read at whole codes
+dc vsweep -31 31 0.5
+let out1 = v(xcomparator1.prep) - v(xcomparator1.pren)
+let out2 = v(xcomparator2.prep) - v(xcomparator2.pren)
+let out3 = v(xcomparator3.prep) - v(xcomparator3.pren)
+let out4 = v(xcomparator4.prep) - v(xcomparator4.pren)
+let out5 = v(xcomparator5.prep) - v(xcomparator5.pren)
+let out6 = v(xcomparator6.prep) - v(xcomparator6.pren)
+let out7 = v(xcomparator7.prep) - v(xcomparator7.pren)
+let out8 = v(xcomparator8.prep) - v(xcomparator8.pren)
+let out9 = v(xcomparator9.prep) - v(xcomparator9.pren)
+let out10 = v(xcomparator10.prep) - v(xcomparator10.pren)
+let out11 = v(xcomparator11.prep) - v(xcomparator11.pren)
+let out12 = v(xcomparator12.prep) - v(xcomparator12.pren)
+let out13 = v(xcomparator13.prep) - v(xcomparator13.pren)
+let out14 = v(xcomparator14.prep) - v(xcomparator14.pren)
+let out15 = v(xcomparator15.prep) - v(xcomparator15.pren)
+* odd points are half codes, there only for the sweep to follow
+let whole = 1 - (vector(123) - 2 * floor(vector(123) / 2))
+let largest_each = zero
+let down_each = zero
+let up_each = zero
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let j = $k - 1
+  let trip = -(out$k - const.base[j]) / const.gain[j]
+  let largest_each[j] = vecmax(whole * abs(trip[2,124] - trip[0,122]))
+  let down_each[j] = -trip[0]
+  let up_each[j] = trip[124]
 end
+let const.step_largest = vecmax(largest_each)
+let const.reach_down = down_each
+let const.reach_up = up_each
+setplot const
+destroy all
 
 * codes by successive approximation on code + 32, every comparator from its own decisions;
 * the input sits half a mean step above the threshold, so the code whose threshold lies just
@@ -435,20 +439,8 @@ while weight ge 1
   let trial = chosen + weight - 32
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    let magnitude = abs(trial[j])
-    let sign = trial[j] ge 0
-    let level5 = level * sign
-    let level4 = level * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
-    let level3 = level * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
-    let level2 = level * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
-    let level1 = level * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
-    let level0 = level * (magnitude - 2 * floor(magnitude / 2))
-    alter vtrim5c$k = $&level5
-    alter vtrim4c$k = $&level4
-    alter vtrim3c$k = $&level3
-    alter vtrim2c$k = $&level2
-    alter vtrim1c$k = $&level1
-    alter vtrim0c$k = $&level0
+    let code = trial[j]
+    alter vcode$k = $&code
   end
   tran 20p $&stop
   let decide_now = const.decide
@@ -470,20 +462,8 @@ let best_code = best_code + (best_code lt -31)
 * residual at the chosen codes, by bisection
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let j = $k - 1
-  let magnitude = abs(best_code[j])
-  let sign = best_code[j] ge 0
-  let level5 = level * sign
-  let level4 = level * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
-  let level3 = level * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
-  let level2 = level * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
-  let level1 = level * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
-  let level0 = level * (magnitude - 2 * floor(magnitude / 2))
-  alter vtrim5c$k = $&level5
-  alter vtrim4c$k = $&level4
-  alter vtrim3c$k = $&level3
-  alter vtrim2c$k = $&level2
-  alter vtrim1c$k = $&level1
-  alter vtrim0c$k = $&level0
+  let code = best_code[j]
+  alter vcode$k = $&code
 end
 let low = zero - 0.004
 let high = zero + 0.004

@@ -20,9 +20,7 @@ Vfactor2 factor2 0 {vdd}
 Vfactor1 factor1 0 0
 Vfactor0 factor0 0 {vdd}
 
-* whole-converter runs relax reltol to the default and let idle stretches take 100 ps steps,
-* which halves the CPU time, because every code is decided at least 12.5 mV from a threshold
-.option reltol=1e-3
+* idle stretches take 100 ps steps
 * the run starts from zero (uic): with PD high the operating point does not converge at ss_hot, where
 * Newton stalls on the track-and-hold's isolated-well diode; the power-down phase settles every node
 * well before the supply current is taken over its last 40 ns

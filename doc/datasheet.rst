@@ -6,10 +6,10 @@ sg13_lv devices on one supply of 1.08 to 1.32 V. It converts a 400 mVpp differen
 0.75 V common mode. An 11-bit LFSR decides at every grid tick whether the macro samples, which gives
 mean undersampling factors of 4 to 11.5, or the macro converts every tick in uniform mode.
 
-The figures in this document come from the schematic: xschem leaf cells with junction areas and
-estimated wire loads, the array and the top in SPICE, and the sampler synthesised into kit cells. Each
-figure names its bench and corner. The comparator slice is drawn and judged alone (see the
-README); the converter runs its schematic.
+The figures in this document come from the drawn comparator slice, simulated from its extraction,
+and the schematics of the other cells: xschem leaf cells with junction areas and estimated wire loads,
+the array and the top in SPICE, and the sampler synthesised into kit cells. Each figure names its
+bench and corner. Figures taken on the schematic slice are marked so.
 
 Operation
 ---------
@@ -101,8 +101,7 @@ Characteristics
 ---------------
 
 Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a clean clone of revision
-c040f53, on the schematic. The limits are the
-specification's. Rows not met are marked.
+6f435c0, with the extracted slice. The limits are the specification's. Rows not met are marked.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +120,15 @@ specification's. Rows not met are marked.
      - convert
    * - Conversion, uniform 750 MS/s (stretch)
      - 0 wrong codes
-     - 0 of 32
+     - 31 of 32 wrong, not met
      - convert
    * - Power, uniform 500 MS/s
      - 8 mW
-     - 7.20 mW
+     - 8.52 mW, not met
      - convert
    * - Power-down supply current, clock running
      - 5 uA
-     - 1.66 uA
+     - 4.81 uA, still falling at the end of the window
      - wakeup
    * - Wake-up, PD release to first correct code, FACTOR 5
      - 100 ns
@@ -137,7 +136,7 @@ specification's. Rows not met are marked.
      - wakeup
    * - Comparator offset sigma before trim, comparator 15
      - 6 mV
-     - 4.27 mV
+     - 2.46 mV
      - offset, 20 samples
    * - Latency
      -
@@ -163,13 +162,15 @@ comparator's offset and trim code in parallel.
      - tt, 4 samples
    * - Largest step over every code
      - 2 mV
-     - 1.49 mV
+     - 1.47 mV
    * - Least reach either side of zero
      - 24 mV
-     - 32.2 mV
+     - 32.1 mV
    * - Largest residual after trim, code chosen by the comparator's own decisions
      - 1.5 mV
      - 0.81 mV
 
-In the same run the least reach falls to 22.1 mV at ss_cold and 23.05 mV at ff_cold over 4 samples,
-below the specification's 24 mV. The residual stays at or below 1.09 mV at every corner.
+In the same run the least reach is 26.75 mV at ss_cold and 28.74 mV at ff_cold over 4 samples, and
+the residual stays at or below 0.81 mV at every corner. At ss_cold and ss_hot the converter reads 14
+and 2 codes wrong with the drawn slice, and the whole results table over the four corners is in the
+README.

@@ -263,6 +263,30 @@ Slow corners read the wrong sample
    at each slow corner, comparator 1 after two full-scale samples of the other sign, which is the first
    build's comparator memory (slice_decisions).
 
+Drawn slice in the converter at the slow corners
+   With the extracted slice in place of the schematic, convert read 15 codes wrong at ss_cold and 2 at
+   ss_hot, and none at tt or ff_cold (14 and 2 in the clean-clone run of 6f435c0, without the array's
+   column wire estimates). Every wrong code lies one step toward the previous full-scale
+   sample. Each slice adds about 25 fF of wiring to HOLDP and to HOLDN (the input column runs through
+   the slice from edge to edge), about 0.37 pF per side over the array, and after a full-scale step
+   the held differential at the falling SAMPLE edge is 8 to 10 mV short of the input at ss_cold (128.1
+   mV for 137.5 mV), against 1 mV past it with the schematic slice in the same bench. The slice's own
+   memory (2.6 mV at ss_cold on the slice bench) then takes the end comparators across a 12.5 mV margin.
+   The input column's wiring and the track-and-hold's settling are the next fix. Open.
+
+750 MS/s with the drawn slice
+   The stretch run at 750 MS/s and tt read 31 of 32 codes wrong with the extracted slice, where the
+   schematic slice read every code right. Open, and it gates nothing.
+
+Power with the drawn slice
+   The convert run at tt with the extracted slice gave 8.57 mW against 7.20 mW with the schematic,
+   over the specification's 8 mW (8.52 mW in the clean-clone run of 6f435c0). A run with one supply source per block gave 6.19 mW for the
+   comparator array, 1.16 mW for the clock phases, 0.56 mW for the track-and-hold, 0.39 mW for the
+   sampler and 0.18 mW for the encoder. The preamps take 3.6 mW as planned, so the latches and the
+   clock distribution take about 3.7 mW against the plan's 1.4 mW. The wiring of the latch's switching
+   nodes (STROBE 25 fF, STROBEB 18 fF, CONNECTB 16 fF, LATP and LATN 22 fF each, the drains and tails 9
+   to 13 fF each, in every slice) is charged every period. Open.
+
 Clock phases and encoder
 ------------------------
 
@@ -304,6 +328,48 @@ Slice bench read Q one period late
 Whole-converter runs too slow
    A converter run with reltol = 1e-4 and a 10 ps step limit took 8 minutes of CPU for 15 clock
    periods. The converter decks use the default reltol and a 100 ps step limit, which halves the time.
+
+Extracted slice too slow
+   Magic's extraction of the slice holds 3,557 capacitors, 3,254 of them couplings and most of those
+   under 50 aF between crossing wires, often onto the internal nodes of resistor segments. The slice
+   bench at tt took 134 s of CPU on it against 19 s on the schematic. Moving every coupling under 50 aF
+   to ground at both ends left 1,028 capacitors and 33 to 36 s, with the memory figure at 0.90 mV
+   against 0.92 mV on the whole extraction. Thresholds of 100, 200 and 500 aF gave 0.86, 0.68 and 1.14
+   mV, so 50 aF is kept. Lumping only the couplings between static nets gave no gain (144 s).
+
+Integration method of the converter runs
+   On the convert deck at tt with the extracted slice, trapezoidal integration took 1,244 s of CPU
+   against 1,687 s with gear, with the same codes, power within 0.15 percent and hold drift within 0.02
+   mV. Gear with trtol = 15 (1,375 s) and reltol = 2e-3 (1,409 s) moved the hold drift by 0.1 to 0.2 mV,
+   and trap with trtol = 15 or reltol = 2e-3 by 0.35 to 0.7 mV, so the converter decks use trap at the
+   default tolerances.
+
+Trim decisions at ss_cold
+   The trim bench reads each comparator's decision 0.95 ns after STROBE rises. At ss_cold 33 to 36 of
+   the 255 readings of a run on the schematic are still off the rail, one at 0.458 V against the 0.54 V
+   threshold, so a late decision there counts as low, and the offset and residual at ss_cold depend on
+   that instant. Open.
+
+Trim bench operating points
+   Plain Newton never converges on the 15-comparator array, so every operating point of the trim
+   bench ended in gmin stepping after 100 wasted iterations, and the 63 code steps as separate
+   operating points took half of a run. The code table is now one DC sweep in half-code steps (whole
+   steps made Newton restart from scratch at almost every code), and noopiter goes straight to gmin
+   stepping. A run at tt fell from about 280 to 145 s of CPU on the schematic with the same figures to
+   1e-8 mV, and takes about 530 s at ss_cold on the extracted slice.
+
+Tail margin on the flat extraction
+   The offset bench read the tail devices' drain and saturation voltages by instance name, which the
+   flat extracted slice does not keep, and every run failed. The bench now writes its operating point,
+   takes the saturation voltage from a copy of one tail device biased from NBIAS, and
+   scripts/tail_margin.py takes the tail nodes under either netlist's names (73.8 mV at ss_cold on both).
+
+Power-down current on the extracted slice
+   The wake-up bench starts from zero with uic, and the supply current in power-down is still falling
+   when it is measured (8.4 uA 30 ns after the start, 2.0 uA at 62 ns). With the extracted slice's
+   larger node capacitance the average over the last 40 ns of power-down rose from 1.66 to 4.84 uA at
+   tt. The figure holds that settling tail as well as the leakage, and a longer power-down before the
+measurement would cost several minutes of CPU in every wake-up run. Open.
 
 Transient run twice
    With ``.meas`` lines left in a deck whose ``.control`` block runs the transient, ngspice in batch

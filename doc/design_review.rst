@@ -57,8 +57,9 @@ Findings of the plan review
      - Medium
      - Degenerated preamp pairs longer than minimum, and the offset and trim benches measure
        comparator 15 and the worst of all fifteen.
-     - ``offset`` (row ``offset_sigma``, 8.58 mV at tt and 9.7 mV at ff_cold, open), ``trim`` (row
-       ``trim_step``, at most 1.96 mV), own row ``tail_margin`` at ss_cold (127 mV) (here, CI run)
+     - ``offset`` (row ``offset_sigma``, 2.46 to 2.61 mV over the four corners on the drawn slice),
+       ``trim`` (row ``trim_step``, at most 1.53 mV), own row ``tail_margin`` at ss_cold (73.8 mV)
+       (here, CI run of 6f435c0)
    * - R7
      - A NAND SR latch reads all ones when the double-tail outputs rest low
      - High
@@ -70,7 +71,8 @@ Findings of the plan review
      - STROBE follows the hold edge by a fixed delay, FIRE is registered at the sampling edge, and
        CODE and VALID load on the falling CAPTURE edge one period later.
      - ``compressive`` at tt, own row ``compressive``, 0 periods wrong (here); ``convert`` at ss_hot
-       reads 31 codes wrong because the latch is too slow there (here, CI run, open)
+       reads 2 codes wrong on the drawn slice, one step toward the previous full-scale sample, which is
+       settling and memory rather than CAPTURE timing (here, CI run of 6f435c0, open)
    * - R9
      - An REFN-side switch cut the ladder span by 17 percent at ss_cold
      - High
@@ -81,13 +83,14 @@ Findings of the plan review
      - Trim bench searched fifteen comparators one after another, 37 minutes a run
      - Medium
      - Each comparator has its own input source and all fifteen are searched in parallel.
-     - ``trim`` at tt, 3.2 minutes of CPU a run, in the README's CPU table (here)
+     - ``trim`` at every corner, about 9 minutes of CPU a run at ss_cold on the drawn slice, in the
+       README's CPU table (here)
    * - R11
      - CI wall time of 50 minutes or more
      - Medium
      - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times at tt in the README (here); the whole CI run took 33.4 minutes on eight
-       cores (here)
+     - Per-bench CPU times in the README (here); the clean-clone run of 6f435c0 took 60 minutes on
+       eight cores and 338 CPU minutes, over the 240 that two cores allow (here, open)
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low

@@ -33,12 +33,8 @@ xcomp13 VDD VSS HOLDP HOLDN TAP13 TAP3 NBIAS TRIM13_5 TRIM13_4 TRIM13_3 TRIM13_2
 xcomp14 VDD VSS HOLDP HOLDN TAP14 TAP2 NBIAS TRIM14_5 TRIM14_4 TRIM14_3 TRIM14_2 TRIM14_1 TRIM14_0 STROBE CONNECT T14 slice_comparator
 xcomp15 VDD VSS HOLDP HOLDN TAP15 TAP1 NBIAS TRIM15_5 TRIM15_4 TRIM15_3 TRIM15_2 TRIM15_1 TRIM15_0 STROBE CONNECT T15 slice_comparator
 
-* wire estimates, shared routes along the 15-slice column
-Cw_holdp HOLDP VSS 25f
-Cw_holdn HOLDN VSS 25f
-Cw_nbias NBIAS VSS 30f
-Cw_strobe STROBE VSS 30f
-Cw_connect CONNECT VSS 30f
+* tap wire estimates; HOLDP, HOLDN, NBIAS, STROBE and CONNECT run edge to edge through every drawn
+* slice, so their column wiring is in the slice's extraction
 Cw_tap1 TAP1 VSS 4f
 Cw_tap2 TAP2 VSS 4f
 Cw_tap3 TAP3 VSS 4f

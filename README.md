@@ -24,30 +24,32 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision c040f53. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision 6f435c0. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
-that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every
-figure of the converter comes from the schematic: the leaf cells as xschem netlists with junction
-areas and estimated wire capacitance, and the sampler as synthesised kit cells. The verdicts were
-SIGNOFF OPEN for the slice and for the converter. Every row that misses is on the pending list with
-its reason.
+that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every bench
+that holds the comparator (slice, offset, trim, convert, wakeup, compressive, common_mode and bubble)
+simulated the drawn slice from its extraction, and the other cells from their xschem netlists with
+junction areas and estimated wire capacitance, with the sampler as synthesised kit cells. signoff
+labels a run "schematic" while any of its cells comes from a schematic, which is why the last column
+reads so throughout. The verdicts were SIGNOFF OPEN for the slice and for the converter. Every row that
+misses is on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 codes | 0 |  |  |  | schematic |
-| function | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
-| function_750 | at most 0 codes | 0 |  |  |  | schematic |
-| power | at most 8 mW | 7.198 |  |  |  | schematic |
-| offset_sigma | at most 6 mV | 4.27 | 4.003 | 4.226 | 4.345 | schematic |
-| trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.9375 | 0.8125 | schematic |
-| trim_step | at most 2 mV | 1.492 | 1.215 | 1.552 | 1.394 | schematic |
-| trim_range | at least 24 mV | 32.21 | 27.18 | 35.57 | 28.89 | schematic |
-| pd_current | at most 5 uA | 1.657 |  |  |  | schematic |
-| wakeup | at most 100 ns | 55.36 | 57.39 | 57.38 | 55.34 | schematic |
+| function | at most 0 codes | 0 | 14 | 2 | 0 | schematic |
+| function_750 | at most 0 codes | 31 |  |  |  | schematic |
+| power | at most 8 mW | 8.516 |  |  |  | schematic |
+| offset_sigma | at most 6 mV | 2.46 | 2.448 | 2.475 | 2.609 | schematic |
+| trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.8125 | 0.8125 | schematic |
+| trim_step | at most 2 mV | 1.472 | 1.191 | 1.532 | 1.369 | schematic |
+| trim_range | at least 24 mV | 32.13 | 26.75 | 35.02 | 28.74 | schematic |
+| pd_current | at most 5 uA | 4.814 |  |  |  | schematic |
+| wakeup | at most 100 ns | 55.36 | 57.39 | 57.39 | 55.34 | schematic |
 | logic_bench | at most 0 failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 outputs | 0 |  |  |  | configured |
-| th_stress_convert | at most 1.5 V | 1.299 | 1.35 | 1.299 | 1.392 | schematic |
-| th_stress_wakeup | at most 1.5 V | 1.273 | 1.321 | 1.272 | 1.388 | schematic |
+| th_stress_convert | at most 1.5 V | 1.289 | 1.36 | 1.308 | 1.402 | schematic |
+| th_stress_wakeup | at most 1.5 V | 1.283 | 1.33 | 1.278 | 1.391 | schematic |
 | wakeup_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
 | compressive | at most 0 periods | 0 |  |  |  | schematic |
 | bubble | at most 0 codes | 0 |  |  |  | schematic |
@@ -60,16 +62,16 @@ its reason.
 | clock_glitches | at most 0 windows | 0 | 0 | 0 | 0 | schematic |
 | clock_pd | at most 0 outputs | 0 | 0 | 0 | 0 | schematic |
 | tracking | at least 0.9 ns | 0.9661 | 0.9381 | 0.9385 | 0.9761 | schematic |
-| slice_decisions | at most 0 decisions | 0 | 0 | 0 | 0 | schematic |
+| slice_decisions | at most 0 decisions | 0 | 1 | 1 | 0 | schematic |
 | th_gain_error | at most 1 % | 1.023 | 0.214 | 0.5696 | 2.269 | schematic |
 | th_turn_on | at most 150 ps | 164.2 | 276.8 | 278.2 | 109.2 | schematic |
 | th_drift | at most 1 mV | 2.509 | 1.982 | 1.723 | 3.712 | schematic |
 | th_stress_block | at most 1.5 V | 1.363 | 1.394 | 1.336 | 1.382 | schematic |
-| hold_drift | at most 1 mV | 2.058 | 1.906 | 0.9847 | 2.796 | schematic |
+| hold_drift | at most 1 mV | 1.539 | 1.585 | 1.1 | 1.519 | schematic |
 | common_mode | at most 0 codes | 0 |  |  |  | schematic |
 | preamp_gain | at least 2 | 2.441 | 2.752 | 2.182 | 2.698 | schematic |
-| latch_delay | at most 0.8 ns | 0.4508 | 0.7355 | 0.7215 | 0.3011 | schematic |
-| slice_memory | at most 0.5 mV | 0.0206 | 0.05456 | 0.05893 | 0.01002 | schematic |
+| latch_delay | at most 0.8 ns | 0.4517 | 0.7367 | 0.7226 | 0.3017 | schematic |
+| slice_memory | at most 0.5 mV | 0.9005 | 2.609 | 1.074 | 0.5656 | schematic |
 | th_settling | at most 1 mV | 0.6048 | 1.245 | 2.229 | 0.4954 | schematic |
 | ladder_error | at most 2 mV | 1.281 | 1.321 | 1.314 | 1.255 | schematic |
 | ladder_switch | at most 2 % | 0.5417 | 0.5812 | 0.5789 | 0.505 | schematic |
@@ -77,14 +79,22 @@ its reason.
 | latch_offset | at most 4 mV | 3.422 |  |  |  | schematic |
 | tail_margin | at least 50 mV |  | 73.83 |  |  | schematic |
 
-The converter reads every code right at all four corners, and at 750 MS/s at tt. Power in uniform
-mode at 500 MS/s is 7.20 mW at tt; the specification holds power at tt only, and the convert runs of
-revision 8555e2a gave 5.57 mW at ss_cold, 5.91 mW at ss_hot and 8.72 mW at ff_cold (1.32 V). The
-power-down current of 1.66 uA is taken over the last 40 ns of power-down, with the clock running,
-after a start from zero. The track-and-hold's own rows (settling at the slow corners, turn-on, gain
-error and drift through hold) are still missed. The drawn slice (`signoff/slice.toml`) was run again
-at revision 7b62208 on a clean clone, after its latch region was redrawn, and gave 0 wrong decisions
-at tt and ff_cold and 2 at ss_cold, with DRC, LVS and the layout fault passing.
+With the drawn slice, the converter reads every code right at tt and ff_cold, but 14 codes wrong at
+ss_cold and 2 at ss_hot, each one step toward the previous full-scale sample. Every drawn slice adds
+about 25 fF of input-column wiring to HOLDP and HOLDN, the held value fell 8 to 10 mV short after a
+full-scale step at ss_cold in a convert run read sample by sample (Design failures, Converter),
+and the slice's memory then takes the end comparators across their 12.5 mV
+margin. The same benches on the schematic slice (revision c040f53) read every code right at all four
+corners and at 750 MS/s, where the drawn slice now reads 31 of 32 codes wrong (a stretch row that gates
+nothing). Power in uniform mode at 500 MS/s rose from 7.20 to 8.52 mW at tt, over the specification's
+8 mW, because the wiring of the latches' switching nodes is charged every period. The offset sigma of
+comparator 15 fell from 4.27 mV on the schematic to 2.46 mV on the extracted slice. A likely cause,
+not tested here, is that each input device is drawn as four unit devices and the kit draws some
+mismatch terms once an instance (such as its fixed 2 nm length sigma), so the units average them. The
+power-down current of 4.81 uA is taken over the last 40 ns of power-down, with the clock running,
+after a start from zero, and it still falls through that window. The track-and-hold's own rows
+(settling at the slow corners, turn-on, gain error and drift through hold) are still missed, and the
+block bench loads the hold nodes with schematic preamps.
 
 ### Comparator
 
@@ -93,7 +103,8 @@ with its own tap, with neutralizing dummies), whose loads are a fixed rppd with 
 branches switched in parallel, a double-tail latch whose inputs follow the preamp through CONNECT
 switches and are equalized from its outputs, and a NOR SR latch. The figures below are from
 `signoff sim signoff/adc.toml slice track_hold latch_offset latch_power --corner tt,ss_cold,ss_hot,ff_cold`
-at revision 8555e2a, on the schematic:
+at revision 8555e2a, on the schematic; the results table above gives the same rows on the drawn
+slice:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -105,9 +116,14 @@ at revision 8555e2a, on the schematic:
 | latch and SR latch supply current | | 95.6 uA | 79.8 uA | 85.2 uA | 111.2 uA |
 | preamp supply current | | 200.5 uA | 179.3 uA | 193.4 uA | 208.8 uA |
 
-The drawn slice is judged alone in `signoff/slice.toml`, where DRC, LVS, extraction and the planted
-layout fault pass and slice_decisions is still missed at the slow corners. The converter benches run
-the comparator's schematic.
+The drawn slice is judged alone in `signoff/slice.toml` on Magic's whole extraction, where DRC, LVS
+and the planted layout fault pass and slice_decisions is still missed at the slow corners. Every
+bench of `signoff/adc.toml` that holds the comparator (slice, offset, trim and the converter benches)
+simulates the drawn slice from that extraction, after `scripts/reduce_couplings.py` has moved the
+couplings under 50 aF to ground at both of their ends (3,557 capacitors become 1,028, and the total
+stays 1,480 fF). That cuts the slice bench at tt from 134 to about 35 s of CPU, and moves its memory
+figure from 0.92 to 0.90 mV. The column wiring of HOLDP, HOLDN, NBIAS, STROBE and CONNECT runs
+through every drawn slice, so the array carries wire estimates only for the taps and the T lines.
 
 ### Comparator phases and output timing
 
@@ -209,30 +225,31 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 
 ## CPU time
 
-The run of `.ci/run` above (revision c040f53) took 282 CPU minutes (user and system time of all its
-processes, measured with `/usr/bin/time`) and 53 minutes of wall time on eight cores, while other
-simulations shared the machine. That is over the 240 CPU minutes that a two-core machine allows in
-the 120-minute limit. The trim runs now take about 4.4 minutes each, the 16 of them about 70 CPU
-minutes, and the five convert runs about 65; neither has been shortened further yet. The table gives
-the wall time of one run of each bench at tt from earlier runs, one ngspice thread a run, while every
-core was busy; it is an upper bound of the run's CPU time.
+The run of `.ci/run` above (revision 6f435c0) took 338 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 60 minutes of wall time on eight cores, and a second
+clean-clone run of eb2f096, with only documents changed, took 409 CPU minutes and 67 minutes. That is well over
+the 240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending
+list. The extracted slice costs about 1.7 times the CPU of the schematic slice in every bench that holds
+the comparator, which outweighs what trapezoidal integration (26 percent less on the convert deck) and
+the trim bench's DC sweep (half of a run) saved. The table gives the CPU time of single runs with the
+extracted slice, each from `signoff sim` with one ngspice thread while other simulations shared the
+machine, against the plan's budget.
 
-| Bench | Runs in CI | One run at tt | Plan |
+| Bench | Runs in CI | One run | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 17 min (13.7 min at ss_cold) | 10 min |
-| wakeup | 4 | 11 min (before its end was cut by 3 ticks) | 6 min |
-| compressive | 1 | 18 min (92 ticks; 64 now) | 5 min |
-| common_mode | 2 | 10 min | |
-| bubble | 1 | 8.5 min | |
-| trim | 16 (4 samples at 4 corners) | 4.4 min | 3 min |
-| offset | 80 (20 samples at 4 corners) | 7 s | 30 s |
-| encoder | 4 | 3.4 min | |
-| track_hold | 4 | 32 s | |
-| clock_phases, slice, ladder, bias | 4 each | 31 s or less | |
+| convert | 5 (4 corners and 750 MS/s) | 20.7 min at tt, 14.3 to 17.9 min at the other corners, 15.6 min at 750 MS/s | 10 min |
+| wakeup | 4 | 10.9 min at tt, 7.9 to 11.6 min at the other corners | 6 min |
+| compressive | 1 | 21.0 min | 5 min |
+| common_mode | 2 | 15.0 min | |
+| bubble | 1 | 13.4 min | |
+| trim | 16 (4 samples at 4 corners) | 8.8 min at ss_cold | 3 min |
+| offset | 84 (20 samples and the nominal run at 4 corners) | 9 s | 30 s |
+| encoder | 4 | 3.4 min (schematic, earlier run) | |
+| slice | 4 | 18 s | |
+| track_hold, clock_phases, ladder, bias | 4 each | 31 s or less (schematic, earlier runs) | |
 | logic | 1 and its planted fault | seconds | 10 min with the flow |
-| slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | 4 min in all | 5 min |
-| faults | clock gate polarity (wake-up at tt), LFSR tap, layout | about 11 min | 20 min |
+| slice configuration | DRC, LVS, extraction, 4 slice runs, layout fault | about 2 min of wall time in all | 5 min |
+| faults | clock gate polarity (wake-up at tt), LFSR tap | 8.2 min of wall time in all | 20 min |
 
 The converter benches spend about as much time in the 24-tick wait after the power-down release as in
-the samples they check, because the sampler, the clock phases and the encoder run at every tick; the
-convert, wakeup and compressive runs are over their budgets for that reason.
+the samples they check, because the sampler, the clock phases and the encoder run at every tick.
