@@ -3,6 +3,10 @@
 * whole-converter runs take the default reltol and trapezoidal integration, which cut the CPU time by
 * more than half, because every code is decided at least 12.5 mV from a threshold
 .option reltol=1e-3 method=trap
+
+* the klu solver takes about half the CPU time of the default one here, with the same codes, power
+* and hold drift at tt; it stays out of the signoff options because it breaks .noise
+.option klu
 .include spice/flash_adc.spice
 .include spice/comparator_array.spice
 .include build/sampler/sampler.spice

@@ -1,4 +1,4 @@
-comparator array trim: offsets before trim, trim steps from static preamps, codes from decisions, residual after trim
+comparator array trim: trim steps from static preamps, codes from decisions, residual after trim
 .param tedge=50p
 
 * phases after the rising clock edge, from the clock_phases runs at tt, ss and ff
@@ -273,6 +273,8 @@ xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 tr
 xload15 qb15 q15 vdd vss sg13g2_inv_1
 
 .option method=gear reltol=1e-4
+* klu: about 30 percent less CPU time than the default solver, same figures
+.option klu
 .save v(decide_at) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
 .save v(xcomparator1.prep) v(xcomparator1.pren) v(xcomparator2.prep) v(xcomparator2.pren) v(xcomparator3.prep) v(xcomparator3.pren) v(xcomparator4.prep) v(xcomparator4.pren) v(xcomparator5.prep) v(xcomparator5.pren) v(xcomparator6.prep) v(xcomparator6.pren) v(xcomparator7.prep) v(xcomparator7.pren) v(xcomparator8.prep) v(xcomparator8.pren) v(xcomparator9.prep) v(xcomparator9.pren) v(xcomparator10.prep) v(xcomparator10.pren) v(xcomparator11.prep) v(xcomparator11.pren) v(xcomparator12.prep) v(xcomparator12.pren) v(xcomparator13.prep) v(xcomparator13.pren) v(xcomparator14.prep) v(xcomparator14.pren) v(xcomparator15.prep) v(xcomparator15.pren)
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
@@ -292,41 +294,12 @@ let step_largest = 0
 let reach_down = zero
 let reach_up = zero
 
-* offsets before trim to 2 mV, all 15 bisected together; they only place the static preamps
-let low = zero - 0.032
-let high = zero + 0.032
-let step = 0
-while step lt 5
-  let middle = (low + high) / 2
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let j = $k - 1
-    let positive = 0.75 + (threshold[j] + middle[j]) / 2
-    let negative = 0.75 - (threshold[j] + middle[j]) / 2
-    alter vinp$k = $&positive
-    alter vinn$k = $&negative
-  end
-  tran 20p $&stop
-  let decide_now = const.decide
-  let decision = zero
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let j = $k - 1
-    meas tran found find v(q$k) at=$&decide_now
-    let decision[j] = found
-  end
-  let up = decision gt const.half
-  let const.high = up * const.middle + (1 - up) * const.high
-  let const.low = up * const.low + (1 - up) * const.middle
-  setplot const
-  destroy all
-  let step = step + 1
-end
-let offset = (low + high) / 2
-
-* inputs at each trip point for the static preamps
+* inputs at each threshold, where the static preamps are first read
+let offset = zero
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let j = $k - 1
-  let positive = 0.75 + (threshold[j] + offset[j]) / 2
-  let negative = 0.75 - (threshold[j] + offset[j]) / 2
+  let positive = 0.75 + threshold[j] / 2
+  let negative = 0.75 - threshold[j] / 2
   alter vinp$k = $&positive
   alter vinn$k = $&negative
 end
@@ -379,6 +352,37 @@ let moved[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
 let const.gain = (moved - const.base) / 0.001
 setplot const
 destroy all
+* each preamp's own zero at zero trim, from its output and gain at the threshold; the code
+* table below is read there
+let offset = -base / gain
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let j = $k - 1
+  let positive = 0.75 + (threshold[j] + offset[j]) / 2
+  let negative = 0.75 - (threshold[j] + offset[j]) / 2
+  alter vinp$k = $&positive
+  alter vinn$k = $&negative
+end
+op
+let base = zero
+let base[0] = v(xcomparator1.prep) - v(xcomparator1.pren)
+let base[1] = v(xcomparator2.prep) - v(xcomparator2.pren)
+let base[2] = v(xcomparator3.prep) - v(xcomparator3.pren)
+let base[3] = v(xcomparator4.prep) - v(xcomparator4.pren)
+let base[4] = v(xcomparator5.prep) - v(xcomparator5.pren)
+let base[5] = v(xcomparator6.prep) - v(xcomparator6.pren)
+let base[6] = v(xcomparator7.prep) - v(xcomparator7.pren)
+let base[7] = v(xcomparator8.prep) - v(xcomparator8.pren)
+let base[8] = v(xcomparator9.prep) - v(xcomparator9.pren)
+let base[9] = v(xcomparator10.prep) - v(xcomparator10.pren)
+let base[10] = v(xcomparator11.prep) - v(xcomparator11.pren)
+let base[11] = v(xcomparator12.prep) - v(xcomparator12.pren)
+let base[12] = v(xcomparator13.prep) - v(xcomparator13.pren)
+let base[13] = v(xcomparator14.prep) - v(xcomparator14.pren)
+let base[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
+let const.base = base
+setplot const
+destroy all
+
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let j = $k - 1
   let positive = 0.75 + (threshold[j] + offset[j]) / 2
@@ -494,10 +498,10 @@ while step lt 6
 end
 let residual = (low + high) / 2
 
-let offset_mv = 1e3 * offset
+let preamp_zero_mv = 1e3 * offset
 let code_chosen = best_code
 let residual_each_mv = 1e3 * residual
-print offset_mv code_chosen residual_each_mv
+print preamp_zero_mv code_chosen residual_each_mv
 let residual_mv = 1e3 * vecmax(abs(residual))
 let step_mv = 1e3 * step_largest
 let range_mv = 1e3 * vecmin(reach_up)

@@ -307,7 +307,7 @@ proc onto {x name} {
 }
 
 # the two tracks of a differential pair run equally far
-set pairs {LATP LATN p.INP p.INN p.REFP p.REFN p.SA p.SB}
+set pairs {LATP LATN p.REFP p.REFN p.SA p.SB}
 
 proc finish_tracks {} {
     global tracky trackx tracklayer pairs
@@ -394,15 +394,10 @@ proc inputs {x} {
         gather $name s $drain
         ghook $name $gate p.$gate [expr {$name eq "mna" ? "l" : "r"}]
     }
-    foreach name {mta0 mta1} {
+    foreach {name source side} {mta0 SA l mtb0 SB r mtb1 SB l mta1 SA r} {
         torail $name s $rail
-        hook $name d SA p.SA
-        ghook $name NBIAS p.NBIAS
-    }
-    foreach name {mtb0 mtb1} {
-        torail $name s $rail
-        hook $name d SB p.SB
-        ghook $name NBIAS p.NBIAS r
+        hook $name d $source p.$source
+        ghook $name NBIAS p.NBIAS $side
     }
     foreach {pair first second gfirst gsecond dfirst dsecond} {a 1 2 INP REFP DN DP b 1 2 INN REFN DP DN} {
         set source [string toupper S$pair]
@@ -948,8 +943,11 @@ set xl 0.0
 
 if {[catch {
     # tracks of the input pairs; the drains stay out of this channel
+    # INP and INN share one height, each only as long as its own quad, with two free heights and a
+    # static track on either side, so that the two inputs see the same neighbours and not each other
     lassign $size(unit) w l nf
-    tracks {p.SA p.SB p.INP p.INN p.NBIAS p.REFN p.VSS p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
+    tracks {p.SA p.SB p.VSS . . p.INP . . p.NBIAS p.REFN . p.REFP} [expr {$yn + $w / $nf + 0.8}] 0.55
+    track p.INN $tracky(p.INP)
 
     # tracks that run through several regions
     tracks {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIGNB} 4.0 0.55
@@ -975,22 +973,28 @@ if {[catch {
     set xdecoder $x
     set x [decoder [expr {$x + 1.0}]]
 
-    # the shared input lines on metal4 under the branch lines, and the dummy track's way down to the VSS rail
-    shared INP [expr {$x + 0.8}] p.INP metal4
-    shared INN [expr {$x + 1.6}] p.INN metal4
-    shared NBIAS [expr {$x + 2.4}] p.NBIAS metal4
-    drop VSS [expr {$x + 3.2}] [expr {$rail - 0.2}] p.VSS
-    set x [inputs [expr {$x + 4.6}]]
+    # the shared input lines on metal4 under the branch lines, INP left of the input pairs and INN
+    # right of them, each with an NBIAS column and a drop of the dummy track to the VSS rail beside
+    # it at the same distances, so that both carry the same wiring
+    shared NBIAS [expr {$x + 0.2}] p.NBIAS metal4
+    drop VSS [expr {$x + 0.8}] [expr {$rail - 0.2}] p.VSS
+    shared INP [expr {$x + 2.7}] p.INP metal4
+    set x [inputs [expr {$x + 4.2}]]
+    shared INN [expr {$x + 0.2}] p.INN metal4
+    drop VSS [expr {$x + 2.1}] [expr {$rail - 0.2}] p.VSS
+    shared NBIAS [expr {$x + 2.7}] p.NBIAS metal4
+    set x [expr {$x + 1.7}]
     edge_port REFP p.REFP [expr {$xl + 0.15}]
     edge_port REFN p.REFN [expr {$xl + 0.15}]
     set xcluster $x
     set x [cluster [expr {$x + 1.0}]]
 
-    # the clock lines ahead of the latch, away from the SR latch inputs
+    # the clock lines ahead of the latch, away from the SR latch inputs and 2 um apart, because both
+    # are charged every period
     set xlatch $x
     shared STROBE [expr {$x + 0.8}] STROBE metal4
-    shared CONNECT [expr {$x + 1.6}] CONNECT metal4
-    set x [latch [expr {$x + 3.2}]]
+    shared CONNECT [expr {$x + 2.8}] CONNECT metal4
+    set x [latch [expr {$x + 4.4}]]
     set centre [expr {([lindex $dev(xa2,strips) end] + [lindex $dev(xb1,strips) 0]) / 2.0}]
     set ends [list DN [lindex [strips_of mswn s] 0] DP [lindex [strips_of mswp s] 0]]
     output_lines [expr {$centre - 2.5}] [expr {$centre + 2.5}] $ends
