@@ -273,8 +273,6 @@ xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 tr
 xload15 qb15 q15 vdd vss sg13g2_inv_1
 
 .option method=gear reltol=1e-4
-* klu: about 30 percent less CPU time than the default solver, same figures
-.option klu
 .save v(decide_at) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
 .save v(xcomparator1.prep) v(xcomparator1.pren) v(xcomparator2.prep) v(xcomparator2.pren) v(xcomparator3.prep) v(xcomparator3.pren) v(xcomparator4.prep) v(xcomparator4.pren) v(xcomparator5.prep) v(xcomparator5.pren) v(xcomparator6.prep) v(xcomparator6.pren) v(xcomparator7.prep) v(xcomparator7.pren) v(xcomparator8.prep) v(xcomparator8.pren) v(xcomparator9.prep) v(xcomparator9.pren) v(xcomparator10.prep) v(xcomparator10.pren) v(xcomparator11.prep) v(xcomparator11.pren) v(xcomparator12.prep) v(xcomparator12.pren) v(xcomparator13.prep) v(xcomparator13.pren) v(xcomparator14.prep) v(xcomparator14.pren) v(xcomparator15.prep) v(xcomparator15.pren)
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0

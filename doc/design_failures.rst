@@ -239,6 +239,19 @@ Junction area on the neutralizing dummies
    neutralizing dummy (MNA, MNB), whose source and drain share that net. This adds about 15 fF of
    junction capacitance per output in the extracted netlist that is not in the layout.
 
+Input lines across the input pairs
+   Each slice put 25.1 fF on INP and 27.6 fF on INN. Their metal3 tracks ran at minimum pitch beside
+   each other (10.3 fF between them) and beside NBIAS (10.0 fF on INN, 0.3 fF on INP) across the whole
+   input-pair region, and the metal4 columns of INP, INN and NBIAS stood 0.8 um apart through the
+   slice. INP and INN now share one height, each only as long as its own quad, with two free heights
+   on each side and VSS and NBIAS beyond them, and each column has its own NBIAS column and VSS drop at
+   the same distance, in mirror image. The lines carry 10.4 and 10.3 fF (0.02 fF between them). Three
+   orders were rejected on the way. With one NBIAS column, INP took 1.4 fF from it against 0.6 fF on
+   INN. REFP beside REFN coupled 42.6 fF over their run from the left edge, and NBIAS beside SB took
+   8.1 fF against 1.3 fF on SA. Free tracks between the latch clock lines brought STROBE from 23 to
+   20.5 fF but raised the memory at ss_cold from 2.61 to 2.66 mV, so only the wider spacing of the
+   STROBE and CONNECT columns (CONNECT coupling 3.7 to 1.5 fF) was kept.
+
 Converter
 ---------
 
@@ -272,7 +285,21 @@ Drawn slice in the converter at the slow corners
    the held differential at the falling SAMPLE edge is 8 to 10 mV short of the input at ss_cold (128.1
    mV for 137.5 mV), against 1 mV past it with the schematic slice in the same bench. The slice's own
    memory (2.6 mV at ss_cold on the slice bench) then takes the end comparators across a 12.5 mV margin.
-   The input column's wiring and the track-and-hold's settling are the next fix. Open.
+   With the input lines redrawn (Input lines across the input pairs, under Slice layout), convert
+   reads 1 code wrong at ss_cold and none at the other corners, and the held differential is within
+   1.3 mV of the input at every sampling instant at ss_cold. The code left is the negative end after
+   +162.5 mV. A run of the same deck with the probes of comparator 1 saved shows the held input 9.3 mV
+   below that comparator's threshold when CONNECT falls, but its preamp output still at -6.1 mV on its
+   way back from +600 mV, and the latch inputs at +0.4 mV. The preamp output swings the whole 600 mV
+   after a full-scale overdrive and carries about 38 fF of wiring, so at ss_cold its recovery outlasts
+   the hold phase. Open.
+
+
+Hold drift with the redrawn input lines
+   The input lines' wiring had acted as hold capacitance. With about 0.2 pF less on each held node,
+   the hold drift in convert rose from 1.54 to 2.46 mV at tt, 1.58 to 2.26 mV at ss_cold, 1.10 to 1.53
+   mV at ss_hot and 1.52 to 3.47 mV at ff_cold. The kick when CONNECT rises is the same charge on a
+   smaller capacitance. Open, with the track-and-hold's own drift.
 
 750 MS/s with the drawn slice
    The stretch run at 750 MS/s and tt read 31 of 32 codes wrong with the extracted slice, where the
@@ -343,6 +370,22 @@ Integration method of the converter runs
    mV. Gear with trtol = 15 (1,375 s) and reltol = 2e-3 (1,409 s) moved the hold drift by 0.1 to 0.2 mV,
    and trap with trtol = 15 or reltol = 2e-3 by 0.35 to 0.7 mV, so the converter decks use trap at the
    default tolerances.
+
+Matrix solver
+   ngspice used its default sparse solver in every run. With klu, the convert deck at tt took 648 s
+   of CPU against 1,208 s, with the same codes, power (8.5163 mW) and hold drift (1.5392 mV), and a
+   trim run at tt 261 s against 367 s with the same figures. At ss_cold, though, two of the four trim
+   samples stopped with a time step too small at the start of a transient, after an operating point
+   that found a singular matrix, and the same deck without klu ran through. The converter decks
+   select klu themselves, and the trim bench keeps the default solver. The signoff options leave klu
+   out, because it breaks .noise.
+
+Offsets before trim by bisection
+   The trim bench first bisected each comparator's offset in five transients, only to place the
+   static preamps near their trip points. Each preamp's own zero, from its output and gain at the
+   threshold in two operating points, serves the same purpose. A trim run at tt with klu fell from 261 to 214 s
+   of CPU. The residual stayed at 0.8125 mV, the largest step moved from 1.427 to 1.420 mV and the
+   reach from 32.75 to 32.94 mV, because the code table is now read around a slightly different point.
 
 Trim decisions at ss_cold
    The trim bench reads each comparator's decision 0.95 ns after STROBE rises. At ss_cold 33 to 36 of
