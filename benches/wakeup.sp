@@ -4,7 +4,7 @@ flash_adc wake-up bench, FACTOR 5, input at the opposite end through power-down
 .param wake_code=12
 .param per={1u/fclk_mhz}
 .param tedge=50p
-.param trelease={32.35*per}
+.param trelease={82.35*per}
 .param tstop={trelease+42*per}
 .include benches/converter_fixture.spice
 
@@ -22,8 +22,8 @@ Vfactor0 factor0 0 {vdd}
 
 * idle stretches take 100 ps steps
 * the run starts from zero (uic): with PD high the operating point does not converge at ss_hot, where
-* Newton stalls on the track-and-hold's isolated-well diode; the power-down phase settles every node
-* well before the supply current is taken over its last 40 ns
+* Newton stalls on the track-and-hold's isolated-well diode; the start from zero leaves a supply current
+* that falls for over 100 ns (2 uA at 60 ns at tt), so power-down lasts 165 ns before the release
 .tran 25p {tstop} 0 100p uic
 
 .control

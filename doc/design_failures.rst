@@ -411,8 +411,10 @@ Power-down current on the extracted slice
    The wake-up bench starts from zero with uic, and the supply current in power-down is still falling
    when it is measured (8.4 uA 30 ns after the start, 2.0 uA at 62 ns). With the extracted slice's
    larger node capacitance the average over the last 40 ns of power-down rose from 1.66 to 4.84 uA at
-   tt. The figure holds that settling tail as well as the leakage, and a longer power-down before the
-measurement would cost several minutes of CPU in every wake-up run. Open.
+   tt. The figure holds that settling tail as well as the leakage. With the klu solver in the
+   converter decks, power-down now lasts 165 ns before the release instead of 65 ns, at about 10
+   percent more CPU time a run, and the current over its last 40 ns falls to 0.75 uA at tt, still
+   falling slowly (0.98 uA at 100 ns, 0.70 uA at 150 ns).
 
 Transient run twice
    With ``.meas`` lines left in a deck whose ``.control`` block runs the transient, ngspice in batch
