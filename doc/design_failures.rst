@@ -312,7 +312,23 @@ Power with the drawn slice
    sampler and 0.18 mW for the encoder. The preamps take 3.6 mW as planned, so the latches and the
    clock distribution take about 3.7 mW against the plan's 1.4 mW. The wiring of the latch's switching
    nodes (STROBE 25 fF, STROBEB 18 fF, CONNECTB 16 fF, LATP and LATN 22 fF each, the drains and tails 9
-   to 13 fF each, in every slice) is charged every period. Open.
+   to 13 fF each, in every slice) is charged every period.
+
+   With the input lines redrawn, convert gave 8.46 mW at tt. A copy of that deck with a 0.1 Ohm sense
+   resistor in each block's supply, and separate supplies for the preamp, latch and SR latch of each
+   slice, gave 3.58 mW for the preamps, 2.42 mW for the latches, 0.18 mW for the SR latches, 0.53 mW
+   for the STROBE buffer (0.47 mW of it charging the line), 0.23 mW for the CONNECT buffer, 0.28 mW
+   for the rest of clock_phases, 0.56 mW for the track-and-hold, 0.40 mW for the sampler and 0.17 mW
+   for the encoder. Rated node by node as C x VDD x swing x f, the latch's switching nodes come to 3.1
+   mW for the fifteen slices, 1.33 mW of it wiring and 1.77 mW device capacitance (the drains 0.67 mW,
+   LATP and LATN 0.61 mW, STROBEB 0.48 mW, STROBE 0.43 mW). Smaller latch devices were tried on the
+   drawn slice: a second-stage tail of 8 or 10 um instead of 14 um gave 2 wrong decisions at ss_cold
+   and up to 2.95 mV of memory, and both CONNECTB inverter devices halved gave 2.89 mV. The best set
+   that kept every decision (tail 12 um, precharge 1.5 um, CONNECTB PMOS 1 um, SR latch at three
+   quarters) reached 8.34 mW at tt, still over the limit, and raised the memory at ss_hot from 1.05 to
+   1.23 mV, so it was not taken. The rest of the latch's device capacitance is held by the latch
+   offset (3.49 mV against 4 mV) and the memory, and the clock buffers draw only about 0.1 mW beyond
+   their lines. The wiring of the latch nodes is what is left. Open, after three attempts.
 
 Clock phases and encoder
 ------------------------
