@@ -101,7 +101,7 @@ Characteristics
 ---------------
 
 Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a clean clone of revision
-6f435c0, with the extracted slice. The limits are the specification's. Rows not met are marked.
+e2e2eb9, with the extracted slice. The limits are the specification's. Rows not met are marked.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +116,19 @@ Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a cle
      -
    * - Conversion, uniform 500 MS/s, full-scale step before every code centre
      - 0 wrong codes
-     - 0 of 32
+     - 0 of 36 samples
      - convert
    * - Conversion, uniform 750 MS/s (stretch)
      - 0 wrong codes
-     - 31 of 32 wrong, not met
+     - 24 of 32 wrong, not met
      - convert
    * - Power, uniform 500 MS/s
      - 8 mW
-     - 8.52 mW, not met
+     - 8.46 mW, not met
      - convert
    * - Power-down supply current, clock running
      - 5 uA
-     - 4.81 uA, still falling at the end of the window
+     - 0.75 uA after 165 ns of power-down, still falling slowly
      - wakeup
    * - Wake-up, PD release to first correct code, FACTOR 5
      - 100 ns
@@ -136,7 +136,7 @@ Figures at tt (1.2 V, 27 C) from the whole sign-off run (``make test``) on a cle
      - wakeup
    * - Comparator offset sigma before trim, comparator 15
      - 6 mV
-     - 2.46 mV
+     - 3.37 mV
      - offset, 20 samples
    * - Latency
      -
@@ -162,15 +162,15 @@ comparator's offset and trim code in parallel.
      - tt, 4 samples
    * - Largest step over every code
      - 2 mV
-     - 1.47 mV
+     - 1.45 mV
    * - Least reach either side of zero
      - 24 mV
-     - 32.1 mV
+     - 32.2 mV
    * - Largest residual after trim, code chosen by the comparator's own decisions
      - 1.5 mV
      - 0.81 mV
 
-In the same run the least reach is 26.75 mV at ss_cold and 28.74 mV at ff_cold over 4 samples, and
-the residual stays at or below 0.81 mV at every corner. At ss_cold and ss_hot the converter reads 14
-and 2 codes wrong with the drawn slice, and the whole results table over the four corners is in the
-README.
+In the same run the least reach is 27.2 mV at ss_cold and 28.96 mV at ff_cold over 4 samples, and
+the residual stays at or below 0.81 mV at every corner. At ss_cold the converter reads 1 code wrong
+with the drawn slice, and none at the other corners. The whole results table over the four corners is
+in the README.

@@ -278,8 +278,8 @@ Slow corners read the wrong sample
 
 Drawn slice in the converter at the slow corners
    With the extracted slice in place of the schematic, convert read 15 codes wrong at ss_cold and 2 at
-   ss_hot, and none at tt or ff_cold (14 and 2 in the clean-clone run of 6f435c0, without the array's
-   column wire estimates). Every wrong code lies one step toward the previous full-scale
+   ss_hot, and none at tt or ff_cold (14 and 2 in a clean-clone run of the sources that d76ea5e holds, without the
+   array's column wire estimates). Every wrong code lies one step toward the previous full-scale
    sample. Each slice adds about 25 fF of wiring to HOLDP and to HOLDN (the input column runs through
    the slice from edge to edge), about 0.37 pF per side over the array, and after a full-scale step
    the held differential at the falling SAMPLE edge is 8 to 10 mV short of the input at ss_cold (128.1
@@ -307,7 +307,7 @@ Hold drift with the redrawn input lines
 
 Power with the drawn slice
    The convert run at tt with the extracted slice gave 8.57 mW against 7.20 mW with the schematic,
-   over the specification's 8 mW (8.52 mW in the clean-clone run of 6f435c0). A run with one supply source per block gave 6.19 mW for the
+   over the specification's 8 mW (8.52 mW in a clean-clone run of the sources that d76ea5e holds). A run with one supply source per block gave 6.19 mW for the
    comparator array, 1.16 mW for the clock phases, 0.56 mW for the track-and-hold, 0.39 mW for the
    sampler and 0.18 mW for the encoder. The preamps take 3.6 mW as planned, so the latches and the
    clock distribution take about 3.7 mW against the plan's 1.4 mW. The wiring of the latch's switching

@@ -57,9 +57,9 @@ Findings of the plan review
      - Medium
      - Degenerated preamp pairs longer than minimum, and the offset and trim benches measure
        comparator 15 and the worst of all fifteen.
-     - ``offset`` (row ``offset_sigma``, 2.46 to 2.61 mV over the four corners on the drawn slice),
+     - ``offset`` (row ``offset_sigma``, 3.14 to 3.69 mV over the four corners on the drawn slice),
        ``trim`` (row ``trim_step``, at most 1.53 mV), own row ``tail_margin`` at ss_cold (73.8 mV)
-       (here, CI run of 6f435c0)
+       (here, CI run of e2e2eb9)
    * - R7
      - A NAND SR latch reads all ones when the double-tail outputs rest low
      - High
@@ -70,9 +70,9 @@ Findings of the plan review
      - High
      - STROBE follows the hold edge by a fixed delay, FIRE is registered at the sampling edge, and
        CODE and VALID load on the falling CAPTURE edge one period later.
-     - ``compressive`` at tt, own row ``compressive``, 0 periods wrong (here); ``convert`` at ss_hot
-       reads 2 codes wrong on the drawn slice, one step toward the previous full-scale sample, which is
-       settling and memory rather than CAPTURE timing (here, CI run of 6f435c0, open)
+     - ``compressive`` at tt, own row ``compressive``, 0 periods wrong (here); ``convert`` reads every
+       code right at ss_hot on the drawn slice, and one wrong at ss_cold, the negative end after
+       +162.5 mV, which is preamp recovery rather than CAPTURE timing (here, CI run of e2e2eb9, open)
    * - R9
      - An REFN-side switch cut the ladder span by 17 percent at ss_cold
      - High
@@ -89,8 +89,8 @@ Findings of the plan review
      - CI wall time of 50 minutes or more
      - Medium
      - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times in the README (here); the clean-clone run of 6f435c0 took 60 minutes on
-       eight cores and 338 CPU minutes, over the 240 that two cores allow (here, open)
+     - Per-bench CPU times in the README (here); the clean-clone run of e2e2eb9 took 46 minutes on
+       eight cores and 267 CPU minutes, over the 240 that two cores allow (here, open)
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low

@@ -24,7 +24,7 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision 6f435c0. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision e2e2eb9. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
 that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every bench
 that holds the comparator (slice, offset, trim, convert, wakeup, compressive, common_mode and bubble)
@@ -37,19 +37,19 @@ misses is on the pending list with its reason.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 codes | 0 |  |  |  | schematic |
-| function | at most 0 codes | 0 | 14 | 2 | 0 | schematic |
-| function_750 | at most 0 codes | 31 |  |  |  | schematic |
-| power | at most 8 mW | 8.516 |  |  |  | schematic |
-| offset_sigma | at most 6 mV | 2.46 | 2.448 | 2.475 | 2.609 | schematic |
+| function | at most 0 codes | 0 | 1 | 0 | 0 | schematic |
+| function_750 | at most 0 codes | 24 |  |  |  | schematic |
+| power | at most 8 mW | 8.462 |  |  |  | schematic |
+| offset_sigma | at most 6 mV | 3.371 | 3.136 | 3.688 | 3.531 | schematic |
 | trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.8125 | 0.8125 | schematic |
-| trim_step | at most 2 mV | 1.472 | 1.191 | 1.532 | 1.369 | schematic |
-| trim_range | at least 24 mV | 32.13 | 26.75 | 35.02 | 28.74 | schematic |
-| pd_current | at most 5 uA | 4.814 |  |  |  | schematic |
+| trim_step | at most 2 mV | 1.451 | 1.187 | 1.527 | 1.346 | schematic |
+| trim_range | at least 24 mV | 32.22 | 27.2 | 35.63 | 28.96 | schematic |
+| pd_current | at most 5 uA | 0.7458 |  |  |  | schematic |
 | wakeup | at most 100 ns | 55.36 | 57.39 | 57.39 | 55.34 | schematic |
 | logic_bench | at most 0 failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 outputs | 0 |  |  |  | configured |
-| th_stress_convert | at most 1.5 V | 1.289 | 1.36 | 1.308 | 1.402 | schematic |
-| th_stress_wakeup | at most 1.5 V | 1.283 | 1.33 | 1.278 | 1.391 | schematic |
+| th_stress_convert | at most 1.5 V | 1.286 | 1.366 | 1.308 | 1.401 | schematic |
+| th_stress_wakeup | at most 1.5 V | 1.287 | 1.335 | 1.277 | 1.393 | schematic |
 | wakeup_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
 | compressive | at most 0 periods | 0 |  |  |  | schematic |
 | bubble | at most 0 codes | 0 |  |  |  | schematic |
@@ -67,11 +67,11 @@ misses is on the pending list with its reason.
 | th_turn_on | at most 150 ps | 164.2 | 276.8 | 278.2 | 109.2 | schematic |
 | th_drift | at most 1 mV | 2.509 | 1.982 | 1.723 | 3.712 | schematic |
 | th_stress_block | at most 1.5 V | 1.363 | 1.394 | 1.336 | 1.382 | schematic |
-| hold_drift | at most 1 mV | 1.539 | 1.585 | 1.1 | 1.519 | schematic |
+| hold_drift | at most 1 mV | 2.462 | 2.259 | 1.529 | 3.475 | schematic |
 | common_mode | at most 0 codes | 0 |  |  |  | schematic |
 | preamp_gain | at least 2 | 2.441 | 2.752 | 2.182 | 2.698 | schematic |
-| latch_delay | at most 0.8 ns | 0.4517 | 0.7367 | 0.7226 | 0.3017 | schematic |
-| slice_memory | at most 0.5 mV | 0.9005 | 2.609 | 1.074 | 0.5656 | schematic |
+| latch_delay | at most 0.8 ns | 0.4517 | 0.7367 | 0.7225 | 0.3017 | schematic |
+| slice_memory | at most 0.5 mV | 0.884 | 2.581 | 1.054 | 0.5568 | schematic |
 | th_settling | at most 1 mV | 0.6048 | 1.245 | 2.229 | 0.4954 | schematic |
 | ladder_error | at most 2 mV | 1.281 | 1.321 | 1.314 | 1.255 | schematic |
 | ladder_switch | at most 2 % | 0.5417 | 0.5812 | 0.5789 | 0.505 | schematic |
@@ -79,20 +79,25 @@ misses is on the pending list with its reason.
 | latch_offset | at most 4 mV | 3.422 |  |  |  | schematic |
 | tail_margin | at least 50 mV |  | 73.83 |  |  | schematic |
 
-With the drawn slice, the converter reads every code right at tt and ff_cold, but 14 codes wrong at
-ss_cold and 2 at ss_hot, each one step toward the previous full-scale sample. Every drawn slice adds
-about 25 fF of input-column wiring to HOLDP and HOLDN, the held value fell 8 to 10 mV short after a
-full-scale step at ss_cold in a convert run read sample by sample (Design failures, Converter),
-and the slice's memory then takes the end comparators across their 12.5 mV
-margin. The same benches on the schematic slice (revision c040f53) read every code right at all four
-corners and at 750 MS/s, where the drawn slice now reads 31 of 32 codes wrong (a stretch row that gates
-nothing). Power in uniform mode at 500 MS/s rose from 7.20 to 8.52 mW at tt, over the specification's
-8 mW, because the wiring of the latches' switching nodes is charged every period. The offset sigma of
-comparator 15 fell from 4.27 mV on the schematic to 2.46 mV on the extracted slice. A likely cause,
-not tested here, is that each input device is drawn as four unit devices and the kit draws some
-mismatch terms once an instance (such as its fixed 2 nm length sigma), so the units average them. The
-power-down current of 4.81 uA is taken over the last 40 ns of power-down, with the clock running,
-after a start from zero, and it still falls through that window. The track-and-hold's own rows
+With the drawn slice, the converter reads every code right at tt, ss_hot and ff_cold, and one code
+wrong at ss_cold, the negative end after +162.5 mV. Comparator 1's preamp output is still recovering
+from its 600 mV swing when CONNECT falls, and its 38 fF of output wiring sets that recovery (Design
+failures, Converter). The slice's input lines were redrawn from about 25 fF to 10 fF a side, which
+brought the wrong codes from 14 at ss_cold and 2 at ss_hot to this one, but the hold drift rose to 2.3
+to 3.5 mV, because that wiring had acted as hold capacitance. The same benches on the schematic slice
+(revision c040f53) read every code right at all four corners and at 750 MS/s, where the drawn slice
+reads 24 of 32 codes wrong (a stretch row that gates nothing). Power in uniform mode at 500 MS/s is
+8.46 mW at tt, over the specification's 8 mW. A run with a sense resistor in each block's supply gave
+3.58 mW for the preamps, 2.42 mW for the latches and about 0.65 mW for the STROBE and CONNECT lines,
+and the wiring of the latches' switching nodes, charged every period, accounts for about 1.3 mW. The
+offset sigma of comparator 15 is 3.37 mV at tt on the extracted slice, against 4.27 mV on the
+schematic and 2.46 mV on the slice before its input lines were redrawn. Two causes are likely, and
+neither was tested. Each input device is drawn as four unit devices, and the kit draws some mismatch
+terms once an instance (such as its fixed 2 nm length sigma), so the units average them. And the
+seeded draws land on the extracted devices in their netlist order, which the redraw changed, so the
+20 samples are not the same dies as before. The power-down
+current of 0.75 uA is taken over the last 40 ns of a 165 ns power-down, with the clock running, after
+a start from zero, and it still falls slowly through that window. The track-and-hold's own rows
 (settling at the slow corners, turn-on, gain error and drift through hold) are still missed, and the
 block bench loads the hold nodes with schematic preamps.
 
@@ -225,31 +230,32 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 
 ## CPU time
 
-The run of `.ci/run` above (revision 6f435c0) took 338 CPU minutes (user and system time of all its
-processes, measured with `/usr/bin/time`) and 60 minutes of wall time on eight cores, and a second
-clean-clone run of eb2f096, with only documents changed, took 409 CPU minutes and 67 minutes. That is well over
-the 240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending
-list. The extracted slice costs about 1.7 times the CPU of the schematic slice in every bench that holds
-the comparator, which outweighs what trapezoidal integration (26 percent less on the convert deck) and
-the trim bench's DC sweep (half of a run) saved. The table gives the CPU time of single runs with the
-extracted slice, each from `signoff sim` with one ngspice thread while other simulations shared the
-machine, against the plan's budget.
+The run of `.ci/run` above (revision e2e2eb9) took 267 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 46 minutes of wall time on eight cores. That is over the
+240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending list.
+The extracted slice costs about 1.7 times the CPU of the schematic slice in every bench that holds the
+comparator. The converter decks select ngspice's klu solver, which halved their runs with the same
+codes, power and hold drift at tt. The signoff options leave klu out because it breaks .noise, and the
+trim bench keeps the default solver, because under klu two of its samples at ss_cold stopped and
+another chose different codes. The table gives the CPU time of single runs in that CI run, each with
+one ngspice thread while other simulations shared the machine, against the plan's budget.
 
 | Bench | Runs in CI | One run | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 20.7 min at tt, 14.3 to 17.9 min at the other corners, 15.6 min at 750 MS/s | 10 min |
-| wakeup | 4 | 10.9 min at tt, 7.9 to 11.6 min at the other corners | 6 min |
-| compressive | 1 | 21.0 min | 5 min |
-| common_mode | 2 | 15.0 min | |
-| bubble | 1 | 13.4 min | |
-| trim | 16 (4 samples at 4 corners) | 8.8 min at ss_cold | 3 min |
-| offset | 84 (20 samples and the nominal run at 4 corners) | 9 s | 30 s |
-| encoder | 4 | 3.4 min (schematic, earlier run) | |
-| slice | 4 | 18 s | |
-| track_hold, clock_phases, ladder, bias | 4 each | 31 s or less (schematic, earlier runs) | |
+| convert | 5 (4 corners and 750 MS/s) | 11.4 min at tt, 7.6 to 12.6 min at the other corners, 8.1 min at 750 MS/s | 10 min |
+| wakeup | 4 | 9.6 min at tt, 7.0 to 10.0 min at the other corners | 6 min |
+| compressive | 1 | 11.2 min | 5 min |
+| common_mode | 2 | 8.4 to 8.5 min | |
+| bubble | 1 | 7.3 min | |
+| trim | 16 (4 samples at 4 corners) | 5.1 to 8.8 min, 106 min in all | 3 min |
+| offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 9 s | 30 s |
+| encoder | 4 | 2.4 to 3.3 min | |
+| slice | 4 | 17 s | |
+| track_hold, clock_phases, ladder, bias | 4 each | 42 s or less | |
+| latch_offset | 20 | 2 s | |
 | logic | 1 and its planted fault | seconds | 10 min with the flow |
-| slice configuration | DRC, LVS, extraction, 4 slice runs, layout fault | about 2 min of wall time in all | 5 min |
-| faults | clock gate polarity (wake-up at tt), LFSR tap | 8.2 min of wall time in all | 20 min |
+| slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | about 2 min of wall time in all | 5 min |
+| faults | clock gate polarity (wake-up at tt), LFSR tap | 7.2 min of wall time in all | 20 min |
 
 The converter benches spend about as much time in the 24-tick wait after the power-down release as in
 the samples they check, because the sampler, the clock phases and the encoder run at every tick.
