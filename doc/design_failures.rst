@@ -392,7 +392,8 @@ Matrix solver
    of CPU against 1,208 s, with the same codes, power (8.5163 mW) and hold drift (1.5392 mV), and a
    trim run at tt 261 s against 367 s with the same figures. At ss_cold, though, two of the four trim
    samples stopped with a time step too small at the start of a transient, after an operating point
-   that found a singular matrix, and the same deck without klu ran through. The converter decks
+   that found a singular matrix, and the same deck without klu ran through. Under klu without
+   noopiter that sample ran, but its residual came to 2.06 mV against 0.69 mV with the default solver. The converter decks
    select klu themselves, and the trim bench keeps the default solver. The signoff options leave klu
    out, because it breaks .noise.
 

@@ -236,8 +236,8 @@ processes, measured with `/usr/bin/time`) and 46 minutes of wall time on eight c
 The extracted slice costs about 1.7 times the CPU of the schematic slice in every bench that holds the
 comparator. The converter decks select ngspice's klu solver, which halved their runs with the same
 codes, power and hold drift at tt. The signoff options leave klu out because it breaks .noise, and the
-trim bench keeps the default solver, because under klu two of its samples at ss_cold stopped and
-another chose different codes. The table gives the CPU time of single runs in that CI run, each with
+trim bench keeps the default solver, because under klu two of its four samples at ss_cold stopped,
+and one of them, rerun under klu without noopiter, gave a residual of 2.06 mV against 0.69 mV. The table gives the CPU time of single runs in that CI run, each with
 one ngspice thread while other simulations shared the machine, against the plan's budget.
 
 | Bench | Runs in CI | One run | Plan |
