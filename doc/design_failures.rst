@@ -286,7 +286,7 @@ Drawn slice in the converter at the slow corners
    mV for 137.5 mV), against 1 mV past it with the schematic slice in the same bench. The slice's own
    memory (2.6 mV at ss_cold on the slice bench) then takes the end comparators across a 12.5 mV margin.
    With the input lines redrawn (Input lines across the input pairs, under Slice layout), convert
-   reads 1 code wrong at ss_cold and none at the other corners, and the held differential is within
+   at revision 22c2704 reads 1 code wrong at ss_cold and none at the other corners, and the held differential is within
    1.3 mV of the input at every sampling instant at ss_cold. The code left is the negative end after
    +162.5 mV. A run of the same deck with the probes of comparator 1 saved shows the held input 9.3 mV
    below that comparator's threshold when CONNECT falls, but its preamp output still at -6.1 mV on its
@@ -314,7 +314,7 @@ Power with the drawn slice
    nodes (STROBE 25 fF, STROBEB 18 fF, CONNECTB 16 fF, LATP and LATN 22 fF each, the drains and tails 9
    to 13 fF each, in every slice) is charged every period.
 
-   With the input lines redrawn, convert gave 8.46 mW at tt. A copy of that deck with a 0.1 Ohm sense
+   With the input lines redrawn, convert gave 8.46 mW at tt (revision 22c2704). A copy of that deck with a 0.1 Ohm sense
    resistor in each block's supply, and separate supplies for the preamp, latch and SR latch of each
    slice, gave 3.58 mW for the preamps, 2.42 mW for the latches, 0.18 mW for the SR latches, 0.53 mW
    for the STROBE buffer (0.47 mW of it charging the line), 0.23 mW for the CONNECT buffer, 0.28 mW
