@@ -89,8 +89,8 @@ to 3.5 mV, because that wiring had acted as hold capacitance. The same benches o
 reads 24 of 32 codes wrong (a stretch row that gates nothing). Power in uniform mode at 500 MS/s is
 8.46 mW at tt, over the specification's 8 mW. A copy of the convert deck at tt of revision 22c2704,
 with a sense resistor in each block's supply, gave 3.58 mW for the preamps, 2.42 mW for the latches
-and about 0.65 mW for the STROBE and CONNECT lines, and the wiring of the latches' switching nodes, charged every period, accounts for about 1.3 mW. The
-offset sigma of comparator 15 is 3.37 mV at tt on the extracted slice, against 4.27 mV on the
+and about 0.65 mW for the STROBE and CONNECT lines, and the wiring of the latches' switching nodes,
+charged every period, accounts for about 1.3 mW. The offset sigma of comparator 15 is 3.37 mV at tt on the extracted slice, against 4.27 mV on the
 schematic and 2.46 mV on the slice before its input lines were redrawn. Two causes are likely, and
 neither was tested. Each input device is drawn as four unit devices, and the kit draws some mismatch
 terms once an instance (such as its fixed 2 nm length sigma), so the units average them. And the
