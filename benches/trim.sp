@@ -305,10 +305,21 @@ end
 * preamp gain from 1 mV at zero trim
 op
 let base = zero
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let j = $k - 1
-  let base[j] = v(xcomparator$k.prep) - v(xcomparator$k.pren)
-end
+let base[0] = v(xcomparator1.prep) - v(xcomparator1.pren)
+let base[1] = v(xcomparator2.prep) - v(xcomparator2.pren)
+let base[2] = v(xcomparator3.prep) - v(xcomparator3.pren)
+let base[3] = v(xcomparator4.prep) - v(xcomparator4.pren)
+let base[4] = v(xcomparator5.prep) - v(xcomparator5.pren)
+let base[5] = v(xcomparator6.prep) - v(xcomparator6.pren)
+let base[6] = v(xcomparator7.prep) - v(xcomparator7.pren)
+let base[7] = v(xcomparator8.prep) - v(xcomparator8.pren)
+let base[8] = v(xcomparator9.prep) - v(xcomparator9.pren)
+let base[9] = v(xcomparator10.prep) - v(xcomparator10.pren)
+let base[10] = v(xcomparator11.prep) - v(xcomparator11.pren)
+let base[11] = v(xcomparator12.prep) - v(xcomparator12.pren)
+let base[12] = v(xcomparator13.prep) - v(xcomparator13.pren)
+let base[13] = v(xcomparator14.prep) - v(xcomparator14.pren)
+let base[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
 let const.base = base
 setplot const
 destroy all
@@ -321,10 +332,21 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 op
 let moved = zero
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let j = $k - 1
-  let moved[j] = v(xcomparator$k.prep) - v(xcomparator$k.pren)
-end
+let moved[0] = v(xcomparator1.prep) - v(xcomparator1.pren)
+let moved[1] = v(xcomparator2.prep) - v(xcomparator2.pren)
+let moved[2] = v(xcomparator3.prep) - v(xcomparator3.pren)
+let moved[3] = v(xcomparator4.prep) - v(xcomparator4.pren)
+let moved[4] = v(xcomparator5.prep) - v(xcomparator5.pren)
+let moved[5] = v(xcomparator6.prep) - v(xcomparator6.pren)
+let moved[6] = v(xcomparator7.prep) - v(xcomparator7.pren)
+let moved[7] = v(xcomparator8.prep) - v(xcomparator8.pren)
+let moved[8] = v(xcomparator9.prep) - v(xcomparator9.pren)
+let moved[9] = v(xcomparator10.prep) - v(xcomparator10.pren)
+let moved[10] = v(xcomparator11.prep) - v(xcomparator11.pren)
+let moved[11] = v(xcomparator12.prep) - v(xcomparator12.pren)
+let moved[12] = v(xcomparator13.prep) - v(xcomparator13.pren)
+let moved[13] = v(xcomparator14.prep) - v(xcomparator14.pren)
+let moved[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
 let const.gain = (moved - const.base) / 0.001
 setplot const
 destroy all
@@ -340,10 +362,21 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 op
 let base = zero
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let j = $k - 1
-  let base[j] = v(xcomparator$k.prep) - v(xcomparator$k.pren)
-end
+let base[0] = v(xcomparator1.prep) - v(xcomparator1.pren)
+let base[1] = v(xcomparator2.prep) - v(xcomparator2.pren)
+let base[2] = v(xcomparator3.prep) - v(xcomparator3.pren)
+let base[3] = v(xcomparator4.prep) - v(xcomparator4.pren)
+let base[4] = v(xcomparator5.prep) - v(xcomparator5.pren)
+let base[5] = v(xcomparator6.prep) - v(xcomparator6.pren)
+let base[6] = v(xcomparator7.prep) - v(xcomparator7.pren)
+let base[7] = v(xcomparator8.prep) - v(xcomparator8.pren)
+let base[8] = v(xcomparator9.prep) - v(xcomparator9.pren)
+let base[9] = v(xcomparator10.prep) - v(xcomparator10.pren)
+let base[10] = v(xcomparator11.prep) - v(xcomparator11.pren)
+let base[11] = v(xcomparator12.prep) - v(xcomparator12.pren)
+let base[12] = v(xcomparator13.prep) - v(xcomparator13.pren)
+let base[13] = v(xcomparator14.prep) - v(xcomparator14.pren)
+let base[14] = v(xcomparator15.prep) - v(xcomparator15.pren)
 let const.base = base
 setplot const
 destroy all
