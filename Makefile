@@ -128,3 +128,30 @@ build/sampler/tt/run.log: benches/sampler_netlist.sp build/sampler/sampler.spice
 sampler_sim: build/sampler/tt/run.log
 
 .PHONY: sampler_sim
+
+# real-number model in Icarus, uniform -1 dBFS tone at 244.63 MHz
+MODEL_PARAMS ?= tests/cases/model_ideal.params
+MODEL_SOURCES := model/flash_adc.sv model/flash_adc_tb.sv rtl/sampler.sv
+
+model: deps
+	scripts/model_run.sh $(MODEL_PARAMS) build/model/uniform
+
+# two tones recovered from 8192 samples at every FACTOR, outside CI, under a minute; FACTOR 0 is
+# the uniform reference
+COMPRESSIVE := build/model/compressive
+COMPRESSIVE_TONES := 113.3 60 25 207.9 90 -70
+COMPRESSIVE_SAMPLES := 8192
+
+model-compressive: deps $(MODEL_SOURCES)
+	@mkdir -p $(COMPRESSIVE)
+	iverilog -g2012 -o $(COMPRESSIVE)/flash_adc.vvp $(MODEL_SOURCES)
+	set -e; set -- $(COMPRESSIVE_TONES); for factor in 0 1 2 3 4 5; do \
+	  vvp -n $(COMPRESSIVE)/flash_adc.vvp +params=$(MODEL_PARAMS) +out=$(COMPRESSIVE)/factor$$factor.txt \
+	    +samples=$(COMPRESSIVE_SAMPLES) +factor=$$factor +frequency_mhz=$$1 +amplitude_mv=$$2 +phase_deg=$$3 \
+	    +frequency2_mhz=$$4 +amplitude2_mv=$$5 +phase2_deg=$$6 >$(COMPRESSIVE)/factor$$factor.log \
+	    || { cat $(COMPRESSIVE)/factor$$factor.log; exit 1; }; \
+	  echo "FACTOR $$factor"; \
+	  $(PYTHON) scripts/model_recover.py $(COMPRESSIVE)/factor$$factor.txt --tone $$1 $$2 $$3 --tone $$4 $$5 $$6; \
+	done
+
+.PHONY: model model-compressive
