@@ -155,3 +155,16 @@ model-compressive: deps $(MODEL_SOURCES)
 	done
 
 .PHONY: model model-compressive
+
+# datasheet plots from the folders of a finished sign-off run, outside CI; no simulation is run
+RUN ?= build/signoff/adc/spec
+
+plots:
+	$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) scripts/plot_transfer.py $(RUN)/model/tt doc/transfer.png
+	$(PYTHON) scripts/plot_spectrum.py $(RUN)/model/tt/uniform/uniform.txt doc/spectrum.png
+	$(PYTHON) scripts/plot_wakeup.py $(RUN)/wakeup/tt doc/wakeup.png
+	$(PYTHON) scripts/plot_offset.py $(RUN)/values.csv doc/offset.png
+	$(PYTHON) scripts/plot_trim.py $(RUN)/trim/tt_sample_1 doc/trim.png
+
+.PHONY: plots
