@@ -1,6 +1,5 @@
 flash_adc bubble bench, adjacent thresholds crossed by trim at both ends and mid-scale
 .param fclk_mhz=500
-.param cm_mv=0
 .param per={1u/fclk_mhz}
 .param tedge=50p
 .param tclock=0
@@ -11,6 +10,7 @@ flash_adc bubble bench, adjacent thresholds crossed by trim at both ends and mid
 .param tstep=0.5n
 .param tstop={tfirst+40*per}
 .include benches/converter_fixture.spice
+Vcm cm 0 0
 
 * raise the lower threshold of each pair to full reach, lower the upper one
 .param trim1=63 trim2=31 trim8=63 trim9=31 trim14=63 trim15=31

@@ -1,6 +1,5 @@
 flash_adc compressive bench, FACTOR 1, a new code centre every tick
 .param fclk_mhz=500
-.param cm_mv=0
 .param per={1u/fclk_mhz}
 .param tedge=50p
 .param tclock=0
@@ -11,6 +10,7 @@ flash_adc compressive bench, FACTOR 1, a new code centre every tick
 .param tstep=0.5n
 .param tstop={tfirst+64*per}
 .include benches/converter_fixture.spice
+Vcm cm 0 0
 
 * code (5n + 3) mod 16 at tick n, so a stale code is always wrong
 .func code(n) {5*n+3-16*floor((5*n+3)/16)}

@@ -1,6 +1,5 @@
 flash_adc convert bench, uniform mode, full-scale step before every code centre
 .param fclk_mhz=500
-.param cm_mv=0
 .param per={1u/fclk_mhz}
 .param tedge=50p
 .param tclock=0
@@ -11,6 +10,7 @@ flash_adc convert bench, uniform mode, full-scale step before every code centre
 .param tstep=0.5n
 .param tstop={tfirst+64*per}
 .include benches/converter_fixture.spice
+Vcm cm 0 0
 
 * even ticks a full-scale end, odd ticks code centre floor(n/2) mod 16
 .func code(n) {floor(n/2)-16*floor(n/32)}

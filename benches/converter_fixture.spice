@@ -16,9 +16,9 @@
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* input through 100 ohm a side, common mode moved by cm_mv
-Binp inp_src 0 V = 0.75 + {cm_mv}*1m + v(vin)/2
-Binn inn_src 0 V = 0.75 + {cm_mv}*1m - v(vin)/2
+* input through 100 ohm a side, common mode moved by each deck's source on cm
+Binp inp_src 0 V = 0.75 + v(cm) + v(vin)/2
+Binn inn_src 0 V = 0.75 + v(cm) - v(vin)/2
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 

@@ -1,12 +1,12 @@
 flash_adc wake-up bench, FACTOR 5, input at the opposite end through power-down
 .param fclk_mhz=500
-.param cm_mv=0
 .param wake_code=12
 .param per={1u/fclk_mhz}
 .param tedge=50p
 .param trelease={82.35*per}
 .param tstop={trelease+42*per}
 .include benches/converter_fixture.spice
+Vcm cm 0 0
 
 * the clock runs for the last 40 ns of power-down, where the supply current is taken
 .param tclock={trelease-20.35*per}

@@ -177,7 +177,8 @@ def main(argv):
         power = time_average(time, supply, time[-1] - 32 * period, time[-1])
         print(f"power_mw = {power * 1e3:.4f}")
     elif mode == "common_mode":
-        print(f"code_errors = {convert_errors(rows, 16)}")
+        # sixteen code centres with the common mode up, then the same sixteen with it down
+        print(f"code_errors = {convert_errors(rows, 32)}")
     elif mode == "bubble":
         # thresholds k and k + 1 are crossed around each input, so bubble correction gives code k - 1
         print(f"bubble_errors = {convert_errors(rows, 9, offset=-1)}")

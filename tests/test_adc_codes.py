@@ -183,17 +183,18 @@ def test_cli_convert_prints_figures(tmp_path):
     assert figures(result.stdout)["code_errors"] == 0
 
 
-def test_cli_common_mode_counts_sixteen_codes(tmp_path):
-    levels = [(n % 16 - 7.5) * 0.025 for n in range(20)]
+def test_cli_common_mode_counts_both_sixteen_codes(tmp_path):
+    levels = [(n % 16 - 7.5) * 0.025 for n in range(36)]
     result = run_cli(tmp_path, "common_mode", synthetic(levels))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["code_errors"] == 0
 
-    result = run_cli(tmp_path, "common_mode", synthetic(levels, wrong=(3, 9)))
+    # one wrong code with the common mode up and one with it down
+    result = run_cli(tmp_path, "common_mode", synthetic(levels, wrong=(3, 25)))
     assert figures(result.stdout)["code_errors"] == 2
 
-    # sixteen codes wanted, only twelve loaded
-    result = run_cli(tmp_path, "common_mode", synthetic(levels[:12] + [levels[11]] * 8, fire=[n < 12 for n in range(20)]))
+    # thirty-two codes wanted, only twenty-eight loaded
+    result = run_cli(tmp_path, "common_mode", synthetic(levels[:28] + [levels[27]] * 8, fire=[n < 28 for n in range(36)]))
     assert figures(result.stdout)["code_errors"] == 4
 
 
