@@ -45,6 +45,9 @@ rstrobe strobe_src strobe 100
 * code added to every comparator's own, swept by the dc analysis
 vsweep sweep 0 0
 
+* the model bench sets this to 1 for the thresholds at code 0 and the results file
+vmodel model 0 0
+
 * comparators, each with its own input at its own threshold and its own trim pins
 vinp1 heldp1 0 0.662500
 vinn1 heldn1 0 0.837500
@@ -272,9 +275,12 @@ btrim5c15 trim5c15 0 v = trimsign(v(sweep) + v(code15))
 xcomparator15 vdd vss inp15 inn15 tap15 tap1 nbias trim5c15 trim4c15 trim3c15 trim2c15 trim1c15 trim0c15 strobe connect q15 slice_comparator
 xload15 qb15 q15 vdd vss sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* klu halves the run; the 1 Tohm shunt on every node keeps its operating points off the singular
+* matrices that stopped two of four samples at ss_cold without it, with the same figures
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .save v(decide_at) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd)
 .save v(xcomparator1.prep) v(xcomparator1.pren) v(xcomparator2.prep) v(xcomparator2.pren) v(xcomparator3.prep) v(xcomparator3.pren) v(xcomparator4.prep) v(xcomparator4.pren) v(xcomparator5.prep) v(xcomparator5.pren) v(xcomparator6.prep) v(xcomparator6.pren) v(xcomparator7.prep) v(xcomparator7.pren) v(xcomparator8.prep) v(xcomparator8.pren) v(xcomparator9.prep) v(xcomparator9.pren) v(xcomparator10.prep) v(xcomparator10.pren) v(xcomparator11.prep) v(xcomparator11.pren) v(xcomparator12.prep) v(xcomparator12.pren) v(xcomparator13.prep) v(xcomparator13.pren) v(xcomparator14.prep) v(xcomparator14.pren) v(xcomparator15.prep) v(xcomparator15.pren)
+.save v(xcomparator1.latp) v(xcomparator1.latn) v(xcomparator2.latp) v(xcomparator2.latn) v(xcomparator3.latp) v(xcomparator3.latn) v(xcomparator4.latp) v(xcomparator4.latn) v(xcomparator5.latp) v(xcomparator5.latn) v(xcomparator6.latp) v(xcomparator6.latn) v(xcomparator7.latp) v(xcomparator7.latn) v(xcomparator8.latp) v(xcomparator8.latn) v(xcomparator9.latp) v(xcomparator9.latn) v(xcomparator10.latp) v(xcomparator10.latn) v(xcomparator11.latp) v(xcomparator11.latn) v(xcomparator12.latp) v(xcomparator12.latn) v(xcomparator13.latp) v(xcomparator13.latn) v(xcomparator14.latp) v(xcomparator14.latn) v(xcomparator15.latp) v(xcomparator15.latn)
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 .control
@@ -389,7 +395,11 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vinn$k = $&negative
 end
 
-* threshold shift of every code, from -31 to +31, same code on all 15, read at whole codes
+* threshold shift of every code, from -31 to +31, same code on all 15, read at whole codes; the
+* tables are made here first, because a vector of another plot can be set but not created
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let shift$k = vector(125)
+end
 dc vsweep -31 31 0.5
 let out1 = v(xcomparator1.prep) - v(xcomparator1.pren)
 let out2 = v(xcomparator2.prep) - v(xcomparator2.pren)
@@ -417,12 +427,49 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let largest_each[j] = vecmax(whole * abs(trip[2,124] - trip[0,122]))
   let down_each[j] = -trip[0]
   let up_each[j] = trip[124]
+  let const.shift$k = trip - trip[62]
 end
 let const.step_largest = vecmax(largest_each)
 let const.reach_down = down_each
 let const.reach_up = up_each
 setplot const
 destroy all
+
+* thresholds at code 0 from each comparator's own decisions, for the model only; the decision is the
+* sign across the latch outputs, because at the slow corners a late decision near the threshold
+* still leaves the SR latch at its previous state when Q is read
+let before = zero
+if @vmodel[dc] gt 0.5
+  let low = offset - 0.008
+  let high = offset + 0.008
+  let step = 0
+  while step lt 5
+    let middle = (low + high) / 2
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let j = $k - 1
+      let positive = 0.75 + (threshold[j] + middle[j]) / 2
+      let negative = 0.75 - (threshold[j] + middle[j]) / 2
+      alter vinp$k = $&positive
+      alter vinn$k = $&negative
+    end
+    tran 20p $&stop
+    let decide_now = const.decide
+    let decision = zero
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let j = $k - 1
+      meas tran plus find v(xcomparator{$k}.latp) at=$&decide_now
+      meas tran minus find v(xcomparator{$k}.latn) at=$&decide_now
+      let decision[j] = plus - minus
+    end
+    let up = decision gt 0
+    let const.high = up * const.middle + (1 - up) * const.high
+    let const.low = up * const.low + (1 - up) * const.middle
+    setplot const
+    destroy all
+    let step = step + 1
+  end
+  let before = (low + high) / 2
+end
 
 * codes by successive approximation on code + 32, every comparator from its own decisions;
 * the input sits half a mean step above the threshold, so the code whose threshold lies just
@@ -461,40 +508,44 @@ end
 let best_code = chosen - 32
 let best_code = best_code + (best_code lt -31)
 
-* residual at the chosen codes, by bisection
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let j = $k - 1
-  let code = best_code[j]
-  alter vcode$k = $&code
-end
-let low = zero - 0.004
-let high = zero + 0.004
-let step = 0
-while step lt 6
-  let middle = (low + high) / 2
+* residual at the chosen codes, by bisection; the model takes the code-0 thresholds and the table
+* instead, so its runs skip it
+let residual = zero
+if @vmodel[dc] lt 0.5
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let j = $k - 1
-    let positive = 0.75 + (threshold[j] + middle[j]) / 2
-    let negative = 0.75 - (threshold[j] + middle[j]) / 2
-    alter vinp$k = $&positive
-    alter vinn$k = $&negative
+    let code = best_code[j]
+    alter vcode$k = $&code
   end
-  tran 20p $&stop
-  let decide_now = const.decide
-  let decision = zero
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let j = $k - 1
-    meas tran found find v(q$k) at=$&decide_now
-    let decision[j] = found
+  let low = zero - 0.004
+  let high = zero + 0.004
+  let step = 0
+  while step lt 6
+    let middle = (low + high) / 2
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let j = $k - 1
+      let positive = 0.75 + (threshold[j] + middle[j]) / 2
+      let negative = 0.75 - (threshold[j] + middle[j]) / 2
+      alter vinp$k = $&positive
+      alter vinn$k = $&negative
+    end
+    tran 20p $&stop
+    let decide_now = const.decide
+    let decision = zero
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let j = $k - 1
+      meas tran found find v(q$k) at=$&decide_now
+      let decision[j] = found
+    end
+    let up = decision gt const.half
+    let const.high = up * const.middle + (1 - up) * const.high
+    let const.low = up * const.low + (1 - up) * const.middle
+    setplot const
+    destroy all
+    let step = step + 1
   end
-  let up = decision gt const.half
-  let const.high = up * const.middle + (1 - up) * const.high
-  let const.low = up * const.low + (1 - up) * const.middle
-  setplot const
-  destroy all
-  let step = step + 1
+  let residual = (low + high) / 2
 end
-let residual = (low + high) / 2
 
 let preamp_zero_mv = 1e3 * offset
 let code_chosen = best_code
@@ -507,5 +558,25 @@ if vecmin(reach_down) lt vecmin(reach_up)
   let range_mv = 1e3 * vecmin(reach_down)
 end
 print residual_mv step_mv range_mv
+
+* results for the model: thresholds at code 0, chosen codes, residuals and the static shift table
+if @vmodel[dc] gt 0.5
+  echo > trim_results.txt
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let j = $k - 1
+    let value = 1e3 * (threshold[j] + before[j])
+    let code = best_code[j]
+    echo threshold_mv $k $&value >> trim_results.txt
+    echo trim_code $k $&code >> trim_results.txt
+    let table = shift$k
+    let index = 0
+    while index lt 63
+      let code = index - 31
+      let value = 1e3 * table[2 * index]
+      echo trim_shift_mv $k $&code $&value >> trim_results.txt
+      let index = index + 1
+    end
+  end
+end
 .endc
 .end

@@ -252,6 +252,12 @@ Input lines across the input pairs
    20.5 fF but raised the memory at ss_cold from 2.61 to 2.66 mV, so only the wider spacing of the
    STROBE and CONNECT columns (CONNECT coupling 3.7 to 1.5 fF) was kept.
 
+Trim branches coupled in the drawn slice
+   The extraction holds 23 to 51 fF between neighbouring trim-branch nodes along both load chains, and
+   30 to 37 fF from each TRIM pin to its neighbour. After an input step, a comparator at code 16 still
+   carries 4 percent of the step 0.2 ns after STROBE falls and 1 percent at 1.2 ns, against 1.9 and
+   0.2 percent at code 0. This may add to the converter's memory of the previous sample. Open.
+
 Converter
 ---------
 
@@ -357,8 +363,103 @@ Setup slack of -0.08 ns at the CODE flip-flops at ss_hot
    about 0.65 ns of encoder at ss left no setup margin. CAPTURE now passes a dlygate4sd3_1, which gives
    0.27 ns of setup at ss_hot and keeps 362 ps of hold at ff_cold.
 
+Real-number model and its bench
+-------------------------------
+
+VALID unknown after the release in the model
+   With PD high from time zero, Icarus gave the asynchronous clears of the FIRE flops no edge, so
+   VALID stayed unknown and the model's testbench stopped at tick 5. The testbench raises PD at 0.1 ns
+   and releases it at 10.3 ns.
+
+Parameter file read too leniently
+   ``$sscanf`` with ``%d`` took "2.5" as 2 and left ".5" for the next field. Every token is now checked
+   for its form before it is converted, and a value beyond 1e30 counts as not finite. In Icarus 13 a
+   ``case`` on a string matches nothing, and ``$isunknown`` of a concatenation returns 1 whatever its
+   bits, so the model compares names in ``if`` chains and checks CODE and VALID separately.
+
+Transition levels through the track-and-hold too slow
+   The first transitions deck bisected every level in five rounds of fifteen periods, from a window of
+   8 mV either side of the array's trimmed threshold. The transient runs at about 4 s of CPU a
+   nanosecond at tt, so the 162 ns record would have taken about 11 minutes at tt alone. The deck now
+   measures the track-and-hold's gain and offset in two full-scale periods first, centres each window
+   on the level that the model predicts from them, and bisects in three rounds within 6.5 mV either
+   side (52 periods, about 6 CPU minutes at tt). Each level is reported at the end of its last 1.6 mV
+   bracket farther from the model's level, so the figure never understates the difference, and a level
+   outside its window reads as the window's edge, past the specification's 6.25 mV.
+
+Transition levels read before the decision at ss_cold
+   In the first runs at ss_cold every level but one came out at the edge of its window, above the
+   model's. CK trails the CLK pin by about 0.4 ns there, and the T lines of a sample settle about 1.9 ns
+   after the edge that starts the next period, so a read 50 ps before the following edge still saw the
+   previous decision. The decisions are now read 0.3 ns after that edge, before the next STROBE can
+   move the SR latches at ff_cold.
+
+Transition levels moved by the sample before
+   With the comparators visited in order, comparator 1 followed a sample at +177 mV in every round,
+   and at ss_cold its level read more than 6.5 mV low, the memory that also costs the converter one
+   code there (Converter, above). Visiting the odd comparators going up and the even ones coming down
+   kept every step within 50 mV, but the levels then followed the sign of that step by up to 4.9 mV at
+   tt, and comparator 13 read past its window at ss_cold (6.50 mV). The rounds now go up through the
+   comparators and back down, with one extra period at each turn, so every step is 25 mV and each
+   comparator is reached from below and from above in turn. The largest difference then reads 3.25 mV
+   at all four corners, the bracket's far edge, so the true difference lies between 1.6 and 3.25 mV.
+
+Preamp noise integrated against a rising density
+   The first noise estimate integrated ngspice's input-referred density up to 20 GHz and gave 1.24 mV
+   rms, because that density rises above the preamp's bandwidth as its gain falls. The estimate now
+   integrates the output noise over the band and refers it to the input through the gain at low
+   frequency, 0.34 mV rms at tt, and adds the hold's kT/C of both sides (0.14 mV).
+
+Differential probes in a measure
+   ``meas tran ... find v(holdp,holdn)`` is not accepted by ngspice's measure, which reads one vector
+   at a time. The held differential is taken from two measures.
+
+Sampler's OpenROAD flow
+-----------------------
+
+Setup margin not reached on FIRE
+   The flow's repair after global routing warned that it could not reach its 0.05 ns setup margin on
+   the FIRE output path (RSZ-0062). The final setup slack at the slow corner with the 5% derate is
+   0.108 ns on that path, where the launching flip-flop's clock arrives 0.35 ns late and FIRE must
+   settle 0.9 ns after the rising edge.
+
+Slack read in seconds
+   The first timing script printed a setup slack of 0.0000 ns, because ``sta::worst_slack_cmd``
+   returns seconds. It now uses ``worst_slack``, which returns the slack in the library's unit of ns.
+
 Benches and tools
 -----------------
+
+Trim bench run time
+   The trim bench took 106 of the 267 CPU minutes of a clean-clone run. Two changes were tried. A
+   version that ran the six code steps and the bisection of the residual in one transient, with the
+   inputs and codes changed between decisions, took 375 to 443 s a sample at ss_cold against about
+   530 s, and its residuals rose to 1.19 and 1.31 mV there, against 0.56 to 0.69 mV with fresh
+   operating points, because each decision then follows the last one's history. The deck kept its
+   separate transients and took the klu solver with a 1 Tohm shunt from every node to ground: all four
+   samples at ss_cold ran, in 250 to 310 s, and their worst residual, step and reach (0.6875, 1.187
+   and 27.20 mV) match those of the last clean-clone run to the digits that its table prints.
+
+   In the one-transient version a trim code changed between decisions took about five periods to
+   settle on the drawn slice (8.3, 1.5 and 0.43 mV input-referred error at the first three CONNECT
+   falls after a step from code 0 to 1, against 2.75 mV and then none on the schematic), so it kept
+   one transient for each fixed code. Under the clock the trim steps came out 5 to 10 percent larger
+   than the static table at tt (code 16: 20.8 against 19.4 mV), on the schematic as well. The noopiter
+   option did not make the DC sweep gmin-step at every point: the sweep logged one gmin stepping, at
+   its first point, and its cost is about 16 Newton iterations a point on 19,818 equations.
+
+Integration method of the encoder bench
+   Trapezoidal integration at a reltol of 1e-3 ran the encoder bench at ss_cold in 70 s against 216 s,
+   but moved the setup slack at the CODE flip-flops from 0.212 to 0.133 ns. The bench keeps gear at
+   1e-4.
+
+Wake-up bench from an operating point
+   With a 1 Tohm shunt from every node to ground, the operating point with PD high converged at ss_hot
+   and tt, which the start from zero had replaced. Power-down could then last 45 ns, and the power-down
+   current read 0.24 uA at tt with the same wake-up time and codes, but the run took 618 s of CPU at tt
+   against 576 s, because gmin stepping on the whole converter costs as much as the 120 ns of
+   power-down it saves. The bench keeps its start from zero.
+
 
 Unknown FIRE in the logic bench
    PD set to 1 in its declaration gave Icarus no rising edge, so the asynchronous reset never acted.
@@ -408,7 +509,10 @@ Trim decisions at ss_cold
    The trim bench reads each comparator's decision 0.95 ns after STROBE rises. At ss_cold 33 to 36 of
    the 255 readings of a run on the schematic are still off the rail, one at 0.458 V against the 0.54 V
    threshold, so a late decision there counts as low, and the offset and residual at ss_cold depend on
-   that instant. Open.
+   that instant. Open for the trim rows. In the model bench's first runs the thresholds at code 0,
+   bisected on Q, came out about 6 mV high at ss_hot for every comparator, and the transistors' levels
+   through the track-and-hold then lay 6.5 mV or more below the model's. Those thresholds are now
+   bisected on the sign across the latch outputs at the same instant.
 
 Trim bench operating points
    Plain Newton never converges on the 15-comparator array, so every operating point of the trim
