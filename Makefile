@@ -165,6 +165,6 @@ plots:
 	$(PYTHON) scripts/plot_spectrum.py $(RUN)/model/tt/uniform/uniform.txt doc/spectrum.png
 	$(PYTHON) scripts/plot_wakeup.py $(RUN)/wakeup/tt doc/wakeup.png
 	$(PYTHON) scripts/plot_offset.py $(RUN)/values.csv doc/offset.png
-	$(PYTHON) scripts/plot_trim.py $(RUN)/trim/tt_sample_1 doc/trim.png
+	$(PYTHON) scripts/plot_trim.py $(RUN)/model/tt/trim doc/trim.png
 
 .PHONY: plots

@@ -88,14 +88,18 @@ Findings of the plan review
    * - R11
      - CI wall time of 50 minutes or more
      - Medium
-     - Faults aim at short rows, and block benches are kept short.
-     - Per-bench CPU times in the README (here); the clean-clone run of e2e2eb9 took 46 minutes on
-       eight cores and 267 CPU minutes, over the 240 that two cores allow (here, open)
+     - Faults aim at short rows, and block benches are kept short. The model's planted fault
+       (``array_tap_swap``) aims at the own row ``model_agreement_tt``, so it runs the model bench once,
+       at tt. The trim bench runs on the klu solver, and the common-mode bench converts both shifts
+       after one release wait.
+     - Per-bench CPU times in the README, from the clean-clone run (here, open: 285 CPU minutes in the clean-clone run of e0410ab)
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low
      - The model budget is 23.8 dB, against an ideal 24.3 dB.
-     - SNDR measurement test (to come with the model)
+     - ``tests/test_model_sndr.py``: an ideal 4-bit quantiser at -1 dBFS gives 24.3 dB, and a factor of
+       2 in amplitude or a wrong bin fails; ``tests/test_model_sim.py`` runs the Icarus model with ideal
+       parameters to 24.31 dB; row ``sndr`` on the model bench at every corner (here)
 
 Findings of a second reading
 ----------------------------

@@ -1,6 +1,7 @@
 """Threshold shift of every comparator against its trim code, with the chosen codes marked."""
 
 import argparse
+import os
 
 import matplotlib.pyplot as plt
 import numpy as np
@@ -43,6 +44,9 @@ def read_results(path):
         else:
             single[name][comparator] = number(values[1], place)
 
+    # the model bench's trim run skips the residual, so its file holds none
+    if not single["residual_mv"]:
+        del single["residual_mv"]
     for comparator in range(1, COMPARATORS + 1):
         for name, values in single.items():
             if comparator not in values:
@@ -60,7 +64,10 @@ def main(argv):
     parser.add_argument("png")
     args = parser.parse_args(argv[1:])
     folder, path = run_folder(args.run, "trim_results.txt")
-    netlist = netlist_of(folder)
+    # the model bench runs the trim deck in a folder of its own run
+    model = os.path.basename(os.path.normpath(folder)) == "trim"
+    netlist = netlist_of(os.path.dirname(os.path.normpath(folder)) if model else folder)
+    bench = "model bench's trim run" if model else "trim bench"
     results = read_results(path)
 
     codes = np.array(CODES)
@@ -76,15 +83,19 @@ def main(argv):
     bar.set_label("comparator", fontsize=8)
     bar.ax.tick_params(labelsize=8)
 
-    residual = max(abs(value) for value in results["residual_mv"].values())
+    if "residual_mv" in results:
+        residual = max(abs(value) for value in results["residual_mv"].values())
+        detail = f": largest residual after trim {residual:.2f} mV"
+    else:
+        detail = ", no mismatch"
     axes.set_xlim(-TRIM_LARGEST - 1, TRIM_LARGEST + 1)
     axes.set_xticks(range(-30, 31, 10))
     axes.set_xlabel("trim code")
     axes.set_ylabel("threshold shift (mV)")
     axes.grid(True, linewidth=0.4, alpha=0.5)
     axes.legend(loc="upper left", fontsize=8)
-    axes.set_title(f"trim bench, {where(folder)}, {netlist}: largest residual after trim {residual:.2f} mV",
-                   fontsize=9)
+    place = where(os.path.dirname(os.path.normpath(folder))) if model else where(folder)
+    axes.set_title(f"{bench}, {place}, {netlist}{detail}", fontsize=9)
     save(fig, args.png)
 
 

@@ -24,12 +24,14 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision e2e2eb9. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision e0410ab. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
 that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every bench
 that holds the comparator (slice, offset, trim, convert, wakeup, compressive, common_mode and bubble)
 simulated the drawn slice from its extraction, and the other cells from their xschem netlists with
-junction areas and estimated wire capacitance, with the sampler as synthesised kit cells. signoff
+junction areas and estimated wire capacitance, with the sampler as synthesised kit cells. The model
+rows come from the real-number model with its parameters from those transistor runs, and the flow rows
+from the stock OpenROAD flow. signoff
 labels a run "schematic" while any of its cells comes from a schematic, which is why the last column
 reads so throughout. The verdicts were SIGNOFF OPEN for the slice and for the converter. Every row that
 misses is on the pending list with its reason.
@@ -37,19 +39,25 @@ misses is on the pending list with its reason.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 codes | 0 |  |  |  | schematic |
-| function | at most 0 codes | 0 | 1 | 0 | 0 | schematic |
+| function | at most 0 codes | 0 | 2 | 0 | 0 | schematic |
 | function_750 | at most 0 codes | 24 |  |  |  | schematic |
 | power | at most 8 mW | 8.462 |  |  |  | schematic |
 | offset_sigma | at most 6 mV | 3.371 | 3.136 | 3.688 | 3.531 | schematic |
 | trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.8125 | 0.8125 | schematic |
-| trim_step | at most 2 mV | 1.451 | 1.187 | 1.527 | 1.346 | schematic |
+| trim_step | at most 2 mV | 1.451 | 1.187 | 1.526 | 1.346 | schematic |
 | trim_range | at least 24 mV | 32.22 | 27.2 | 35.63 | 28.96 | schematic |
 | pd_current | at most 5 uA | 0.7458 |  |  |  | schematic |
 | wakeup | at most 100 ns | 55.36 | 57.39 | 57.39 | 55.34 | schematic |
+| sndr | at least 23 dB | 24.03 | 24.58 | 25.01 | 24.45 | schematic |
+| model_agreement | at most 6.25 mV | 3.25 | 3.25 | 3.251 | 3.25 | schematic |
 | logic_bench | at most 0 failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 outputs | 0 |  |  |  | configured |
+| flow_violations | at most 0 violations | 0 |  |  |  | configured |
+| setup_slack | at least 0 ns | 0.1084 |  |  |  | configured |
+| hold_slack | at least 0 ns | 0.1177 |  |  |  | configured |
 | th_stress_convert | at most 1.5 V | 1.286 | 1.366 | 1.308 | 1.401 | schematic |
 | th_stress_wakeup | at most 1.5 V | 1.287 | 1.335 | 1.277 | 1.393 | schematic |
+| model_agreement_tt | at most 6.25 mV | 3.25 |  |  |  | schematic |
 | wakeup_codes | at most 0 codes | 0 | 0 | 0 | 0 | schematic |
 | compressive | at most 0 periods | 0 |  |  |  | schematic |
 | bubble | at most 0 codes | 0 |  |  |  | schematic |
@@ -67,7 +75,7 @@ misses is on the pending list with its reason.
 | th_turn_on | at most 150 ps | 164.2 | 276.8 | 278.2 | 109.2 | schematic |
 | th_drift | at most 1 mV | 2.509 | 1.982 | 1.723 | 3.712 | schematic |
 | th_stress_block | at most 1.5 V | 1.363 | 1.394 | 1.336 | 1.382 | schematic |
-| hold_drift | at most 1 mV | 2.462 | 2.259 | 1.529 | 3.475 | schematic |
+| hold_drift | at most 1 mV | 2.462 | 2.258 | 1.529 | 3.475 | schematic |
 | common_mode | at most 0 codes | 0 |  |  |  | schematic |
 | preamp_gain | at least 2 | 2.441 | 2.752 | 2.182 | 2.698 | schematic |
 | latch_delay | at most 0.8 ns | 0.4517 | 0.7367 | 0.7225 | 0.3017 | schematic |
@@ -79,10 +87,10 @@ misses is on the pending list with its reason.
 | latch_offset | at most 4 mV | 3.422 |  |  |  | schematic |
 | tail_margin | at least 50 mV |  | 73.83 |  |  | schematic |
 
-With the drawn slice, the converter reads every code right at tt, ss_hot and ff_cold, and one code
-wrong at ss_cold, the negative end after +162.5 mV. Comparator 1's preamp output is still recovering
-from its 600 mV swing when CONNECT falls, and its 38 fF of output wiring sets that recovery (Design
-failures, Converter). The slice's input lines were redrawn from about 25 fF to 10 fF a side, which
+With the drawn slice, the converter reads every code right at tt, ss_hot and ff_cold, and two codes
+wrong at ss_cold, the negative end after +162.5 mV and after +187.5 mV (one, the first, in the run of
+e2e2eb9). Comparator 1's preamp output is still recovering from its 600 mV swing when CONNECT falls,
+and its 38 fF of output wiring sets that recovery (Design failures, Converter). The slice's input lines were redrawn from about 25 fF to 10 fF a side, which
 brought the wrong codes from 14 at ss_cold and 2 at ss_hot to this one, but the hold drift rose to 2.3
 to 3.5 mV, because that wiring had acted as hold capacitance. The same benches on the schematic slice
 (revision c040f53) read every code right at all four corners and at 750 MS/s, where the drawn slice
@@ -173,6 +181,47 @@ device. Independent groups would give about 4.55 mV; these 20 samples give 4.20 
 specification's 6 mV either way. The latch's own offset at its input is 3.47 mV sigma at tt over 20
 samples, against its budget of 4 mV.
 
+### Real-number model
+
+`model/flash_adc.sv` is a real-number SystemVerilog model of the converter that reads like its
+equations (`doc/model.rst`): the track-and-hold's gain, offset and noise, the fifteen thresholds with
+each comparator's trim through its measured shift table, the encoder's bubble correction, the sampler's
+own RTL, and CODE and VALID with their latency. The `model` bench (`scripts/model_bench.py`) takes the
+parameters from transistor runs at each corner: the trim deck on the array with the drawn slice
+(thresholds at code 0 by bisection on the comparators' decisions, codes by successive approximation,
+the static shift table), a transient of the track-and-hold and array under the clock phases (gain and
+offset from two full-scale samples), and a .noise run of the preamplifier with the hold's kT/C, which
+is an estimate because ngspice has no periodic noise analysis. The same transient finds the
+transistors' fifteen transition levels by parallel bisection around the model's levels. The model then
+converts a -1 dBFS tone at 244.6 MHz in uniform mode for 1024 samples in Icarus.
+
+From the `model` bench of the same run, without mismatch:
+
+| Corner | Track-and-hold gain | Offset | Noise, estimate | SNDR, model | Largest level difference |
+|---|---|---|---|---|---|
+| tt | 0.9871 | 0.32 mV | 0.37 mV rms | 24.03 dB | 3.25 mV |
+| ss_cold | 0.9858 | 0.52 mV | 0.32 mV rms | 24.58 dB | 3.25 mV |
+| ss_hot | 0.9850 | 1.24 mV | 0.41 mV rms | 25.01 dB | 3.25 mV |
+| ff_cold | 0.9785 | 0.36 mV | 0.33 mV rms | 24.45 dB | 3.25 mV |
+
+An ideal 4-bit converter gives 24.3 dB. The transistors' levels are bisected to 1.6 mV brackets and
+each is taken at the bracket's end farther from the model's level, so 3.25 mV means a difference
+between 1.6 and 3.25 mV. The rounds of the bisection go up through the comparators and back down,
+because with larger steps between samples the levels moved with the step by up to 4.9 mV at tt, the
+slice's memory of the previous sample, which the model does not carry (Design failures, Real-number
+model and its bench).
+
+`make model-compressive` runs the model at each FACTOR over 8192 samples of a two-tone input and
+recovers both tones by a least-squares fit on the known sampling instants; its result is in
+`doc/model.rst`.
+
+### Sampler flow
+
+`scripts/flow.sh` runs `rtl/sampler.sv` through the kit's stock OpenROAD flow (`flow/config.mk`, slow
+and fast corners, a 2 ns clock, a 5% derate) and times the routed design with one corner loaded at a
+time. In the same run it routed the sampler with 0 violations, with a setup slack of 0.108 ns at the
+slow corner and a hold slack of 0.118 ns at the fast corner, in about 1.3 CPU minutes. The flow's `make lvs` fails as installed and was not run.
+
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the operating range outside the
@@ -209,8 +258,10 @@ everything that failed is on the pending list.
     make test       # builds everything, runs pytest and `signoff run` on signoff/slice.toml and signoff/adc.toml, prints signoff/pending
 
 Both install the Python packages of `requirements.txt` when they are missing. `.ci/run` calls
-`make test`. Outside CI, `make crossings` runs the blocks at the crossings of the operating range and
-`make offset_breakdown` splits the comparator's offset by device group.
+`make test`. Outside CI, `make crossings` runs the blocks at the crossings of the operating range,
+`make offset_breakdown` splits the comparator's offset by device group, `make model` and
+`make model-compressive` run the real-number model from a parameter file, and `make plots` draws the
+datasheet's plots from the folders of a finished `signoff run`.
 
 ## Files
 
@@ -219,43 +270,46 @@ Both install the Python packages of `requirements.txt` when they are missing. `.
 | `cells/` | leaf cells in xschem: track_hold, ladder, bias, the comparator slice_comparator with slice_preamp, slice_latch and slice_sr_latch, clock_phases, encoder |
 | `spice/` | the comparator array and the top, flash_adc, in hand-written SPICE |
 | `rtl/sampler.sv` | the sampler, synthesised by `make sampler` into kit cells (`build/sampler/sampler.spice`) |
+| `model/` | the real-number model of the converter and its testbench |
+| `flow/` | the sampler's configuration, constraints and timing script for the stock OpenROAD flow |
 | `layout/` | the Magic Tcl script that draws slice_comparator, the GDS pass that adds EXTBlock over rppd, and the picture script |
 | `benches/` | ngspice decks, the converter bench fixture and the logic benches |
 | `scripts/` | measurements, the sampler netlist writer and the results table writer, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations (converter and drawn slice), the locked limits and the pending list |
 | `crossings/` | the configuration run outside CI |
-| `doc/` | design review record, design failures, crossings, datasheet and the layout picture |
+| `doc/` | datasheet, model description, design review record, design failures, crossings and the plots |
 
 ![slice layout](doc/slice_layout.png)
 
 ## CPU time
 
-The run of `.ci/run` above (revision e2e2eb9) took 267 CPU minutes (user and system time of all its
-processes, measured with `/usr/bin/time`) and 46 minutes of wall time on eight cores. That is over the
+The run of `.ci/run` above (revision e0410ab) took 285 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 54 minutes of wall time on eight cores. That is over the
 240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending list.
-The extracted slice costs about 1.7 times the CPU of the schematic slice in every bench that holds the
-comparator. The converter decks select ngspice's klu solver, which halved their runs with the same
-codes, power and hold drift at tt. The signoff options leave klu out because it breaks .noise, and the
-trim bench keeps the default solver, because under klu two of its four samples at ss_cold stopped,
-and one of them, rerun under klu without noopiter, gave a residual of 2.06 mV against 0.69 mV. The table gives the CPU time of single runs in that CI run, each with
-one ngspice thread while other simulations shared the machine, against the plan's budget.
+Against the run of e2e2eb9 (267 minutes), the model bench and the flow were added, the trim bench fell
+from 106 to 61 minutes on ngspice's klu solver with a 1 Tohm shunt from every node (the same residual,
+step and reach), and the common-mode bench converts both shifts after one release wait. The signoff
+options leave klu out because it breaks .noise, so each deck that uses it selects it. The table gives
+the CPU time of single runs in that CI run, each with one ngspice thread while other simulations
+shared the machine, against the plan's budget.
 
 | Bench | Runs in CI | One run | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 11.4 min at tt, 7.6 to 12.6 min at the other corners, 8.1 min at 750 MS/s | 10 min |
-| wakeup | 4 | 9.6 min at tt, 7.0 to 10.0 min at the other corners | 6 min |
-| compressive | 1 | 11.2 min | 5 min |
-| common_mode | 2 | 8.4 to 8.5 min | |
-| bubble | 1 | 7.3 min | |
-| trim | 16 (4 samples at 4 corners) | 5.1 to 8.8 min, 106 min in all | 3 min |
-| offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 9 s | 30 s |
-| encoder | 4 | 2.4 to 3.3 min | |
-| slice | 4 | 17 s | |
-| track_hold, clock_phases, ladder, bias | 4 each | 42 s or less | |
+| convert | 5 (4 corners and 750 MS/s) | 12.6 min at tt, 8.7 to 13.6 min at the other corners, 9.2 min at 750 MS/s | 10 min |
+| wakeup | 4 | 10.6 min at tt, 8.1 to 11.4 min at the other corners | 6 min |
+| compressive | 1 | 12.7 min | 5 min |
+| common_mode | 1 (both shifts) | 13.2 min | |
+| bubble | 1 | 8.5 min | |
+| trim | 16 (4 samples at 4 corners) | 3.2 to 5.2 min, 61 min in all | 4 min |
+| model | 4 | 10.2 min at tt, 8.5 to 10.6 min at the other corners | 12 min |
+| offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 8 to 14 s | 30 s |
+| encoder | 4 | 2.7 to 3.8 min | |
+| slice | 4 | 21 s | |
+| track_hold, clock_phases, ladder, bias | 4 each | 45 s or less | |
 | latch_offset | 20 | 2 s | |
-| logic | 1 and its planted fault | seconds | 10 min with the flow |
+| logic, flow | 1 each | 1 s and 1.3 min | 10 min |
 | slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | about 2 min of wall time in all | 5 min |
-| faults | clock gate polarity (wake-up at tt), LFSR tap | 7.2 min of wall time in all | 20 min |
+| faults | clock gate polarity (wake-up at tt), array tap swap (model at tt), LFSR tap | 10 min of wall time in all | 20 min |
 
 The converter benches spend about as much time in the 24-tick wait after the power-down release as in
 the samples they check, because the sampler, the clock phases and the encoder run at every tick.
