@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from adc_codes import BenchDataError
+from model_levels import read_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARATORS = 15
@@ -25,12 +26,16 @@ def trim_pins(code):
     return (32 + code) if code >= 0 else -code
 
 
-def deck(title, body, extra=""):
+def corner(title):
+    """Title, the corner's models and options, and the cells, as signoff gives them."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return f"{title}\n{header}\n{netlist}\n"
+
+
+def deck(title, body, extra=""):
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / STDCELL_SPICE
-    return (f"{title}\n{header}\n{netlist}\n"
-            f".include {stdcells}\n.include {ROOT / 'spice' / 'comparator_array.spice'}\n"
+    return (corner(title) + f".include {stdcells}\n.include {ROOT / 'spice' / 'comparator_array.spice'}\n"
             f"{extra}\n{body}")
 
 
@@ -48,10 +53,12 @@ def run_ngspice(folder, name, text):
     return output
 
 
-def read_trim(path):
-    """Thresholds at code 0, chosen codes and the static shift table from the trim deck."""
+def read_trim(path, residuals=None):
+    """Thresholds at code 0, chosen codes and the static shift table from the trim deck; the residuals
+    after trim go into the dict given, where the file has them."""
     thresholds, codes, shifts = {}, {}, {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    residuals = {} if residuals is None else residuals
+    for number, line in enumerate(read_lines(path), 1):
         fields = line.split()
         if not fields:
             continue
@@ -63,7 +70,7 @@ def read_trim(path):
             elif fields[0] == "trim_shift_mv" and len(fields) == 4:
                 table, key, value = shifts, (int(fields[1]), int(round(float(fields[2])))), float(fields[3])
             elif fields[0] == "residual_mv" and len(fields) == 3:
-                continue
+                table, key, value = residuals, int(fields[1]), float(fields[2])
             else:
                 raise ValueError
         except ValueError:
@@ -80,9 +87,6 @@ def read_trim(path):
         for code in range(-TRIM_LARGEST, TRIM_LARGEST + 1):
             if (k, code) not in shifts:
                 raise BenchDataError(f"{path}: comparator {k} has no shift at code {code}")
-    values = list(thresholds.values()) + list(shifts.values())
-    if not all(math.isfinite(value) for value in values):
-        raise BenchDataError(f"{path}: a value is not finite")
     return thresholds, codes, shifts
 
 
@@ -91,9 +95,7 @@ def trim_run(folder):
     if "\nvmodel model 0 0\n" not in text[1]:
         raise BenchDataError("benches/trim.sp has no model switch")
     body = text[1].replace("\nvmodel model 0 0\n", "\nvmodel model 0 1\n")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    run_ngspice(folder, "trim", f"{text[0]}\n{header}\n{netlist}\n{body}")
+    run_ngspice(folder, "trim", corner(text[0]) + body)
     return read_trim(folder / "trim_results.txt")
 
 
@@ -201,7 +203,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT / "scripts"))
     try:
         main()
     except (BenchDataError, OSError, KeyError) as error:

@@ -7,55 +7,26 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from adc_codes import BenchDataError
-from model_levels import COMPARATORS, TRIM_LARGEST, integer, number, read_lines
+from model_bench import read_trim
+from model_levels import COMPARATORS, TRIM_LARGEST
 from plot_common import figure, netlist_of, run, run_folder, save, where
 
 CODES = range(-TRIM_LARGEST, TRIM_LARGEST + 1)
-FIELDS = {"trim_shift_mv": 3, "trim_code": 2, "threshold_mv": 2, "residual_mv": 2}
 
 
 def read_results(path):
-    """Shift table, chosen code, threshold and residual of every comparator."""
-    shifts = {}
-    single = {"trim_code": {}, "threshold_mv": {}, "residual_mv": {}}
-    for line_number, line in enumerate(read_lines(path), start=1):
-        place = f"{path} line {line_number}"
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        name, values = fields[0], fields[1:]
-        if name not in FIELDS:
-            raise BenchDataError(f"{place}: unknown name {name!r}")
-        if len(values) != FIELDS[name]:
-            raise BenchDataError(f"{place}: {name} takes {FIELDS[name]} fields, found {len(values)}")
-        comparator = integer(values[0], place, 1, COMPARATORS, "comparator")
-
-        if name == "trim_shift_mv":
-            code = integer(values[1], place, -TRIM_LARGEST, TRIM_LARGEST, "trim code")
-            if (comparator, code) in shifts:
-                raise BenchDataError(f"{place}: shift of {comparator} at {code} given twice")
-            shifts[comparator, code] = number(values[2], place)
-            continue
-
-        if comparator in single[name]:
-            raise BenchDataError(f"{place}: {name} of {comparator} given twice")
-        if name == "trim_code":
-            single[name][comparator] = integer(values[1], place, -TRIM_LARGEST, TRIM_LARGEST, "trim code")
-        else:
-            single[name][comparator] = number(values[1], place)
-
-    # the model bench's trim run skips the residual, so its file holds none
-    if not single["residual_mv"]:
-        del single["residual_mv"]
-    for comparator in range(1, COMPARATORS + 1):
-        for name, values in single.items():
-            if comparator not in values:
-                raise BenchDataError(f"{path}: {name} of comparator {comparator} missing")
-        for code in CODES:
-            if (comparator, code) not in shifts:
-                raise BenchDataError(f"{path}: trim_shift_mv of comparator {comparator} at code {code} missing")
+    """Shift table, chosen code, threshold and, where the run has them, residual of every comparator."""
+    residuals = {}
+    thresholds, codes, shifts = read_trim(path, residuals)
     table = np.array([[shifts[comparator, code] for code in CODES] for comparator in range(1, COMPARATORS + 1)])
-    return {"shift_mv": table, **single}
+    results = {"shift_mv": table, "trim_code": codes, "threshold_mv": thresholds}
+    # the model bench's trim run skips the residual, so its file holds none
+    if residuals:
+        missing = [k for k in range(1, COMPARATORS + 1) if k not in residuals]
+        if missing:
+            raise BenchDataError(f"{path}: residual_mv of comparator {', '.join(map(str, missing))} missing")
+        results["residual_mv"] = residuals
+    return results
 
 
 def main(argv):
