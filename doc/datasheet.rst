@@ -47,7 +47,9 @@ Pins
      - 500 MHz grid clock, may run in power-down
    * - PD
      - input
-     - power-down, active high, asynchronous; also resets the logic
+     - power-down, active high, asynchronous; also resets the logic; must be high while VDD comes up,
+       or be pulsed high before the first scan; the sampler's state is defined only after PD has been
+       high
    * - FACTOR2..FACTOR0
      - input
      - 0 uniform; 1 to 5 give mean undersampling 4, 4.5, 5.5, 7.5 and 11.5; 6 and 7 act as 0
@@ -295,8 +297,9 @@ Trim
 TRIMk_5 is the sign (1 raises the threshold of comparator k) and TRIMk_4..TRIMk_0 the magnitude.
 Each of the five magnitude bits switches a binary rppd branch in parallel with the fixed load of one
 side, so no switch carries more than its branch current. The trim bench finds every comparator's code
-by its own decisions, a successive approximation with the input at the comparator's threshold, all
-fifteen at once, and then bisects the residual. The static steps come from a DC sweep of the code.
+by its own decisions, a successive approximation with the input half a step above the comparator's
+threshold, so that the code found leaves at most half a step either side, all fifteen at once, and
+then bisects the residual. The static steps come from a DC sweep of the code.
 
 .. list-table:: ``trim``, 4 samples at each corner
    :header-rows: 1
@@ -325,6 +328,9 @@ fifteen at once, and then bisects the residual. The static steps come from a DC 
      - 0.69 mV
      - 0.81 mV
      - 0.81 mV
+
+The residual holds at the supply and temperature at which the codes were found. Find the codes again
+after either has moved.
 
 The plot shows the static shift table of the model bench's trim run at tt, without mismatch.
 

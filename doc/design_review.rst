@@ -198,6 +198,12 @@ Figures are from the sign-off run named in the README unless a bench run is name
        latch outputs, once the decision is made.
      - Own row ``slice_memory`` (``slice``, comparator 15's threshold after +FS against after -FS,
        0.5 mV) at every corner, and ``slice_decisions`` on the drawn slice (here, CI run)
+   * - R18
+     - Datasheet put the trim search's input at the threshold, not half a step above, and was silent
+       on codes kept over temperature and on PD at power-up
+     - Medium
+     - Datasheet and README text corrected
+     - None; documents only
 
 Cases from a second reading of the revised plan
 -----------------------------------------------

@@ -236,7 +236,7 @@ sign-off corners. Its results are in `doc/crossings.rst`.
 | REFP, REFN | analog input | 0.85 V and 0.65 V, the ladder ends |
 | IBIAS | analog input | 50 uA into the macro from the chip's bias generator |
 | CLK | input | 500 MHz grid clock, may run in power-down |
-| PD | input | power-down, active high, asynchronous; also resets the logic |
+| PD | input | power-down, active high, asynchronous; also resets the logic; must be high while VDD comes up, or be pulsed high before the first scan; the sampler's state is defined only after PD has been high |
 | FACTOR2..FACTOR0 | input | 0 uniform; 1 to 5 give mean undersampling 4, 4.5, 5.5, 7.5, 11.5; 6 and 7 act as 0 |
 | TRIMk_5..TRIMk_0, k = 1..15 | input | comparator k's trim, sign (bit 5, 1 raises the threshold) and magnitude; 100000 is zero trim |
 | CODE3..CODE0 | output | binary code, 0 for the most negative input |
