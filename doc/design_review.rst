@@ -198,12 +198,6 @@ Figures are from the sign-off run named in the README unless a bench run is name
        latch outputs, once the decision is made.
      - Own row ``slice_memory`` (``slice``, comparator 15's threshold after +FS against after -FS,
        0.5 mV) at every corner, and ``slice_decisions`` on the drawn slice (here, CI run)
-   * - R18
-     - Datasheet put the trim search's input at the threshold, not half a step above, and was silent
-       on codes kept over temperature and on PD at power-up
-     - Medium
-     - Datasheet and README text corrected
-     - None; documents only
 
 Cases from a second reading of the revised plan
 -----------------------------------------------
@@ -213,3 +207,25 @@ the negative end in one release a run at every corner (rows ``wakeup`` and ``wak
 after the positive end repeats the same tap pairs, because comparators k and 16 - k share them, and runs
 only outside CI. S2 is unchanged and still runs in ``bubble`` at tt and ``encoder``
 at every corner.
+
+Finding of a reading of the datasheet
+-------------------------------------
+
+The datasheet was read against the trim bench and the sampler's RTL. The one finding was fixed in the
+text; no circuit or bench changed, so no run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering test
+   * - R18
+     - Datasheet put the trim search's input at the threshold, not half a step above, and was silent
+       on codes kept over temperature and on PD at power-up
+     - Medium
+     - Datasheet and README text corrected
+     - None; documents only
