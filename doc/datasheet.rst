@@ -183,7 +183,7 @@ slack of 0.108 ns (slow corner) and a hold slack of 0.118 ns (fast corner).
 Characteristics
 ---------------
 
-Figures from the whole sign-off run (``make test``) on a clean clone of revision e0410ab, with the
+Figures from the whole sign-off run (``make test``) on a clean clone of revision a160385, with the
 extracted slice, the schematics of the other cells and, for SNDR and agreement, the model with its
 parameters from transistor runs at each corner. The limits are the specification's. The README holds
 every row of the run.

@@ -24,7 +24,7 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision e0410ab. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision a160385. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
 that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every bench
 that holds the comparator (slice, offset, trim, convert, wakeup, compressive, common_mode and bubble)
@@ -220,7 +220,7 @@ recovers both tones by a least-squares fit on the known sampling instants; its r
 `scripts/flow.sh` runs `rtl/sampler.sv` through the kit's stock OpenROAD flow (`flow/config.mk`, slow
 and fast corners, a 2 ns clock, a 5% derate) and times the routed design with one corner loaded at a
 time. In the same run it routed the sampler with 0 violations, with a setup slack of 0.108 ns at the
-slow corner and a hold slack of 0.118 ns at the fast corner, in about 1.3 CPU minutes. The flow's `make lvs` fails as installed and was not run.
+slow corner and a hold slack of 0.118 ns at the fast corner, in about 1.2 CPU minutes. The flow's `make lvs` fails as installed and was not run.
 
 ### Crossings
 
@@ -283,11 +283,13 @@ datasheet's plots from the folders of a finished `signoff run`.
 
 ## CPU time
 
-The run of `.ci/run` above (revision e0410ab) took 285 CPU minutes (user and system time of all its
-processes, measured with `/usr/bin/time`) and 54 minutes of wall time on eight cores. That is over the
+The run of `.ci/run` above (revision a160385) took 294 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 55 minutes of wall time on eight cores. That is over the
 240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending list.
+A clean-clone run of e3768e5, whose sources differ only in the design review record, gave the same
+figures in 274 CPU minutes, so the total moves by about 7 percent with the machine's load.
 Against the run of e2e2eb9 (267 minutes), the model bench and the flow were added, the trim bench fell
-from 106 to 61 minutes on ngspice's klu solver with a 1 Tohm shunt from every node (the same residual,
+from 106 to 66 minutes on ngspice's klu solver with a 1 Tohm shunt from every node (the same residual,
 step and reach), and the common-mode bench converts both shifts after one release wait. The signoff
 options leave klu out because it breaks .noise, so each deck that uses it selects it. The table gives
 the CPU time of single runs in that CI run, each with one ngspice thread while other simulations
@@ -295,19 +297,19 @@ shared the machine, against the plan's budget.
 
 | Bench | Runs in CI | One run | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 12.6 min at tt, 8.7 to 13.6 min at the other corners, 9.2 min at 750 MS/s | 10 min |
-| wakeup | 4 | 10.6 min at tt, 8.1 to 11.4 min at the other corners | 6 min |
-| compressive | 1 | 12.7 min | 5 min |
-| common_mode | 1 (both shifts) | 13.2 min | |
-| bubble | 1 | 8.5 min | |
-| trim | 16 (4 samples at 4 corners) | 3.2 to 5.2 min, 61 min in all | 4 min |
-| model | 4 | 10.2 min at tt, 8.5 to 10.6 min at the other corners | 12 min |
+| convert | 5 (4 corners and 750 MS/s) | 12.7 min at tt, 8.7 to 13.9 min at the other corners, 9.3 min at 750 MS/s | 10 min |
+| wakeup | 4 | 11.3 min at tt, 8.1 to 11.8 min at the other corners | 6 min |
+| compressive | 1 | 13.4 min | 5 min |
+| common_mode | 1 (both shifts) | 13.3 min | |
+| bubble | 1 | 8.8 min | |
+| trim | 16 (4 samples at 4 corners) | 3.3 to 5.5 min, 66 min in all | 4 min |
+| model | 4 | 10.3 min at tt, 8.3 to 11.4 min at the other corners | 12 min |
 | offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 8 to 14 s | 30 s |
-| encoder | 4 | 2.7 to 3.8 min | |
-| slice | 4 | 21 s | |
-| track_hold, clock_phases, ladder, bias | 4 each | 45 s or less | |
+| encoder | 4 | 3.4 to 4.3 min | |
+| slice | 4 | 21 to 24 s | |
+| track_hold, clock_phases, ladder, bias | 4 each | 46 s or less | |
 | latch_offset | 20 | 2 s | |
-| logic, flow | 1 each | 1 s and 1.3 min | 10 min |
+| logic, flow | 1 each | 1 s and 1.2 min | 10 min |
 | slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | about 2 min of wall time in all | 5 min |
 | faults | clock gate polarity (wake-up at tt), array tap swap (model at tt), LFSR tap | 10 min of wall time in all | 20 min |
 
