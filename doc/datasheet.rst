@@ -401,8 +401,10 @@ Layout
 The comparator slice is drawn by a Magic Tcl script (``layout/comparator.tcl``) with the kit's device
 generators, 322.27 um wide and 32 um high, so that fifteen slices stack at the ladder's tap pitch. Each
 preamplifier pair is a common-centroid quad with dummies, the two load strings are interleaved segment
-by segment, and the latch is mirrored about the slice axis. The slice passes the kit's DRC and LVS
-against its schematic in ``signoff/slice.toml``, and every converter bench simulates it from Magic's
+by segment, and the latch is mirrored about the slice axis. Substrate ties along the VSS rail, along
+the top of the input pairs' upper row and under the SR latch's NMOS row keep every part of N+
+diffusion within the 20 um of the kit's rule LU.b. The slice passes the kit's DRC and LVS against its
+schematic in ``signoff/slice.toml``, and every converter bench simulates it from Magic's
 extraction (capacitance only), with couplings under 50 aF moved to ground.
 
 .. image:: slice_layout.png

@@ -222,6 +222,16 @@ Slow SR latch output
    SR latch's NMOS row under its PMOS row brought Q to 5.9 fF and removed three late decisions. The
    raised row then failed LU.b (more than 20 um to a substrate tie), which a local tie fixed.
 
+Upper input row far from a substrate tie
+   The top 0.6 um of the input pairs' upper row lay up to 20.6 um from the VSS rail's tie, beyond the
+   20 um of the kit's rule LU.b. The kit's KLayout deck flags only N+ diffusion of which no part lies
+   within 20 um of a tie, so it passed the slice; measured part by part, 14 diffusions of that row were
+   too far. A tie now runs along the top of the row, joined to VSS through the dummies' strips. Measured
+   the same way (a klayout.db script that is not part of the project), the farthest N+ diffusion is now
+   6.9 um from a tie. In ``signoff run signoff/slice.toml`` on the whole extraction, the slice's memory
+   figure went from 0.906 mV at 8e86237 to 0.909 mV with the tie at tt, and from 2.610 to 2.614 mV at
+   ss_cold, with the same decisions.
+
 Latch tail fingers
    A three-finger MT2, tail gates contacted on one side and the CONNECT line beside the SR latch's LATN
    column (1.3 fF) made tt decide a threshold of -2 mV as 1. Even finger counts, gate contacts on both

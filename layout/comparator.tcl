@@ -371,7 +371,7 @@ proc row {x y side entries} {
 # input pairs: two common-centroid quads with dummies at the row ends, tails outside them
 # pair a compares INP with REFP, pair b INN with REFN, and their drains cross onto DN and DP
 proc inputs {x} {
-    global yn rail size gap
+    global yn rail size gap dev
     lassign $size(unit) w l nf
     set fw [expr {$w / $nf}]
     set y2 [expr {$yn + 2 * $fw + 7.75}]
@@ -419,6 +419,22 @@ proc inputs {x} {
             hook x$pair$dummy d VSS p.VSS
             hook x$pair$dummy s VSS p.VSS
             ghook x$pair$dummy VSS p.VSS [expr {$dummy == 3 ? "l" : "r"}]
+        }
+    }
+
+    # a substrate tie along the top of the upper row, joined to VSS through the strips of its
+    # dummies: the rail's tie is 20.6 um from the row's upper end, and the kit's rule LU.b allows
+    # 20 um from every part of N+ diffusion to a tie; the tie clears the row's strip ends by 0.57 um,
+    # which are the same for both outputs
+    set yt [expr {$y2 + 0.7}]
+    set x0 [expr {[lindex $dev(mna,strips) 0] - 0.15}]
+    set x1 [expr {[lindex $dev(mnb,strips) end] + 0.15}]
+    rect psubdiff $x0 [expr {$yt - 0.3}] $x1 [expr {$yt + 0.3}]
+    rect psubdiffcont [expr {$x0 + 0.1}] [expr {$yt - 0.1}] [expr {$x1 - 0.1}] [expr {$yt + 0.1}]
+    rect metal1 $x0 [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
+    foreach name {xa3 xa4 xb3 xb4} {
+        foreach sx $dev($name,strips) {
+            rect metal1 [expr {$sx - 0.13}] [expr {$dev($name,d1) - 0.2}] [expr {$sx + 0.13}] $yt
         }
     }
     return $x
