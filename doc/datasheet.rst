@@ -183,7 +183,7 @@ slack of 0.108 ns (slow corner) and a hold slack of 0.118 ns (fast corner).
 Characteristics
 ---------------
 
-Figures from the whole sign-off run (``make test``) on a clean clone of revision a160385, with the
+Figures from the whole sign-off run (``make test``) on a clean clone of revision f205005, with the
 extracted slice, the schematics of the other cells and, for SNDR and agreement, the model with its
 parameters from transistor runs at each corner. The limits are the specification's. The README holds
 every row of the run.
@@ -201,7 +201,7 @@ every row of the run.
    * - Wrong codes, uniform 500 MS/s, full-scale step before every code centre
      - 0
      - 0
-     - 2, not met
+     - 1, not met
      - 0
      - 0
      - convert
@@ -238,7 +238,7 @@ every row of the run.
      - 24.03 dB
      - 24.58 dB
      - 25.01 dB
-     - 24.45 dB
+     - 24.46 dB
      - model
    * - Model against transistor transition levels
      - 6.25 mV
@@ -259,10 +259,10 @@ every row of the run.
      - 2.46 mV, not met
      - 2.26 mV, not met
      - 1.53 mV, not met
-     - 3.48 mV, not met
+     - 3.47 mV, not met
      - convert
 
-The wrong codes at ss_cold are the negative end after +162.5 mV and after +187.5 mV, where comparator
+The wrong code at ss_cold is the negative end after +162.5 mV, where comparator
 1's preamplifier output is still recovering from its full swing when CONNECT falls. The 750 MS/s
 stretch row gates nothing.
 
@@ -384,7 +384,7 @@ level, so the difference is never understated.
      - 0.9785
      - 0.36 mV
      - 0.33 mV rms
-     - 24.45 dB
+     - 24.46 dB
      - 3.25 mV
 
 An ideal 4-bit converter gives 24.3 dB at -1 dBFS. A level difference of 3.25 mV means between 1.6 and

@@ -92,7 +92,7 @@ Findings of the plan review
        (``array_tap_swap``) aims at the own row ``model_agreement_tt``, so it runs the model bench once,
        at tt. The trim bench runs on the klu solver, and the common-mode bench converts both shifts
        after one release wait.
-     - Per-bench CPU times in the README, from the clean-clone run (here, open: 294 CPU minutes in the clean-clone run of a160385)
+     - Per-bench CPU times in the README, from the clean-clone run (here, open: 298 CPU minutes in the clean-clone run of f205005)
    * - R12
      - Ideal SNDR overstated as 24.8 dB
      - Low

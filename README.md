@@ -24,7 +24,7 @@ the thermometer code into CODE, and the sampler decides at every tick whether th
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: pytest, then `signoff run` on
-`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision a160385. The table was
+`signoff/slice.toml` and `signoff/adc.toml`, whole) on a clean clone of revision f205005. The table was
 written by `python3 scripts/results_table.py build/signoff/adc/spec/values.csv signoff/adc.toml` from
 that run. A row with samples gives its worst sample, or its sigma where the row is a sigma. Every bench
 that holds the comparator (slice, offset, trim, convert, wakeup, compressive, common_mode and bubble)
@@ -39,17 +39,17 @@ misses is on the pending list with its reason.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 codes | 0 |  |  |  | schematic |
-| function | at most 0 codes | 0 | 2 | 0 | 0 | schematic |
+| function | at most 0 codes | 0 | 1 | 0 | 0 | schematic |
 | function_750 | at most 0 codes | 24 |  |  |  | schematic |
-| power | at most 8 mW | 8.462 |  |  |  | schematic |
+| power | at most 8 mW | 8.461 |  |  |  | schematic |
 | offset_sigma | at most 6 mV | 3.371 | 3.136 | 3.688 | 3.531 | schematic |
 | trim_residual | at most 1.5 mV | 0.8125 | 0.6875 | 0.8125 | 0.8125 | schematic |
 | trim_step | at most 2 mV | 1.451 | 1.187 | 1.526 | 1.346 | schematic |
 | trim_range | at least 24 mV | 32.22 | 27.2 | 35.63 | 28.96 | schematic |
-| pd_current | at most 5 uA | 0.7458 |  |  |  | schematic |
+| pd_current | at most 5 uA | 0.746 |  |  |  | schematic |
 | wakeup | at most 100 ns | 55.36 | 57.39 | 57.39 | 55.34 | schematic |
-| sndr | at least 23 dB | 24.03 | 24.58 | 25.01 | 24.45 | schematic |
-| model_agreement | at most 6.25 mV | 3.25 | 3.25 | 3.251 | 3.25 | schematic |
+| sndr | at least 23 dB | 24.03 | 24.58 | 25.01 | 24.46 | schematic |
+| model_agreement | at most 6.25 mV | 3.25 | 3.25 | 3.25 | 3.25 | schematic |
 | logic_bench | at most 0 failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 outputs | 0 |  |  |  | configured |
 | flow_violations | at most 0 violations | 0 |  |  |  | configured |
@@ -75,11 +75,11 @@ misses is on the pending list with its reason.
 | th_turn_on | at most 150 ps | 164.2 | 276.8 | 278.2 | 109.2 | schematic |
 | th_drift | at most 1 mV | 2.509 | 1.982 | 1.723 | 3.712 | schematic |
 | th_stress_block | at most 1.5 V | 1.363 | 1.394 | 1.336 | 1.382 | schematic |
-| hold_drift | at most 1 mV | 2.462 | 2.258 | 1.529 | 3.475 | schematic |
+| hold_drift | at most 1 mV | 2.461 | 2.259 | 1.53 | 3.473 | schematic |
 | common_mode | at most 0 codes | 0 |  |  |  | schematic |
 | preamp_gain | at least 2 | 2.441 | 2.752 | 2.182 | 2.698 | schematic |
 | latch_delay | at most 0.8 ns | 0.4517 | 0.7367 | 0.7225 | 0.3017 | schematic |
-| slice_memory | at most 0.5 mV | 0.884 | 2.581 | 1.054 | 0.5568 | schematic |
+| slice_memory | at most 0.5 mV | 0.887 | 2.585 | 1.058 | 0.5587 | schematic |
 | th_settling | at most 1 mV | 0.6048 | 1.245 | 2.229 | 0.4954 | schematic |
 | ladder_error | at most 2 mV | 1.281 | 1.321 | 1.314 | 1.255 | schematic |
 | ladder_switch | at most 2 % | 0.5417 | 0.5812 | 0.5789 | 0.505 | schematic |
@@ -87,9 +87,9 @@ misses is on the pending list with its reason.
 | latch_offset | at most 4 mV | 3.422 |  |  |  | schematic |
 | tail_margin | at least 50 mV |  | 73.83 |  |  | schematic |
 
-With the drawn slice, the converter reads every code right at tt, ss_hot and ff_cold, and two codes
-wrong at ss_cold, the negative end after +162.5 mV and after +187.5 mV (one, the first, in the run of
-e2e2eb9). Comparator 1's preamp output is still recovering from its 600 mV swing when CONNECT falls,
+With the drawn slice, the converter reads every code right at tt, ss_hot and ff_cold, and one code
+wrong at ss_cold, the negative end after +162.5 mV (the same in the run of e2e2eb9, and also the
+negative end after +187.5 mV in the runs of e0410ab and a160385). Comparator 1's preamp output is still recovering from its 600 mV swing when CONNECT falls,
 and its 38 fF of output wiring sets that recovery (Design failures, Converter). The slice's input lines were redrawn from about 25 fF to 10 fF a side, which
 brought the wrong codes from 14 at ss_cold and 2 at ss_hot to this one, but the hold drift rose to 2.3
 to 3.5 mV, because that wiring had acted as hold capacitance. The same benches on the schematic slice
@@ -130,12 +130,14 @@ slice:
 | preamp supply current | | 200.5 uA | 179.3 uA | 193.4 uA | 208.8 uA |
 
 The drawn slice is judged alone in `signoff/slice.toml` on Magic's whole extraction, where DRC, LVS
-and the planted layout fault pass and slice_decisions is still missed at the slow corners. Every
-bench of `signoff/adc.toml` that holds the comparator (slice, offset, trim and the converter benches)
+and the planted layout fault pass and slice_decisions is still missed at ss_cold. Every bench of
+`signoff/adc.toml` that holds the comparator (slice, offset, trim and the converter benches)
 simulates the drawn slice from that extraction, after `scripts/reduce_couplings.py` has moved the
-couplings under 50 aF to ground at both of their ends (3,557 capacitors become 1,028, and the total
-stays 1,480 fF). That cuts the slice bench at tt from 134 to about 35 s of CPU, and moves its memory
-figure from 0.92 to 0.90 mV. The column wiring of HOLDP, HOLDN, NBIAS, STROBE and CONNECT runs
+couplings under 50 aF to ground at both of their ends (in the run of f205005 named above, 3,525
+capacitors become 1,078, and the total stays 1,464 fF). When that threshold was chosen, it cut the
+slice bench at tt from 134 to about 35 s of CPU (Design failures, Extracted slice too slow); in the
+run of f205005 the memory figure at tt is 0.887 mV on the reduced extraction and 0.909 mV on the
+whole one. The column wiring of HOLDP, HOLDN, NBIAS, STROBE and CONNECT runs
 through every drawn slice, so the array carries wire estimates only for the taps and the T lines.
 
 ### Comparator phases and output timing
@@ -202,7 +204,7 @@ From the `model` bench of the same run, without mismatch:
 | tt | 0.9871 | 0.32 mV | 0.37 mV rms | 24.03 dB | 3.25 mV |
 | ss_cold | 0.9858 | 0.52 mV | 0.32 mV rms | 24.58 dB | 3.25 mV |
 | ss_hot | 0.9850 | 1.24 mV | 0.41 mV rms | 25.01 dB | 3.25 mV |
-| ff_cold | 0.9785 | 0.36 mV | 0.33 mV rms | 24.45 dB | 3.25 mV |
+| ff_cold | 0.9785 | 0.36 mV | 0.33 mV rms | 24.46 dB | 3.25 mV |
 
 An ideal 4-bit converter gives 24.3 dB. The transistors' levels are bisected to 1.6 mV brackets and
 each is taken at the bracket's end farther from the model's level, so 3.25 mV means a difference
@@ -283,11 +285,12 @@ datasheet's plots from the folders of a finished `signoff run`.
 
 ## CPU time
 
-The run of `.ci/run` above (revision a160385) took 294 CPU minutes (user and system time of all its
-processes, measured with `/usr/bin/time`) and 55 minutes of wall time on eight cores. That is over the
+The run of `.ci/run` above (revision f205005) took 298 CPU minutes (user and system time of all its
+processes, measured with `/usr/bin/time`) and 57 minutes of wall time on eight cores. That is over the
 240 CPU minutes that a two-core machine allows in the 120-minute limit, and it is on the pending list.
-A clean-clone run of e3768e5, whose sources differ only in the design review record, gave the same
-figures in 274 CPU minutes, so the total moves by about 7 percent with the machine's load.
+Clean-clone runs of e3768e5 and a160385, whose sources differ from each other only in the design
+review record, took 274 and 294 CPU minutes, so the total moves by about 7 percent with the machine's
+load.
 Against the run of e2e2eb9 (267 minutes), the model bench and the flow were added, the trim bench fell
 from 106 to 66 minutes on ngspice's klu solver with a 1 Tohm shunt from every node (the same residual,
 step and reach), and the common-mode bench converts both shifts after one release wait. The signoff
@@ -297,18 +300,18 @@ shared the machine, against the plan's budget.
 
 | Bench | Runs in CI | One run | Plan |
 |---|---|---|---|
-| convert | 5 (4 corners and 750 MS/s) | 12.7 min at tt, 8.7 to 13.9 min at the other corners, 9.3 min at 750 MS/s | 10 min |
-| wakeup | 4 | 11.3 min at tt, 8.1 to 11.8 min at the other corners | 6 min |
+| convert | 5 (4 corners and 750 MS/s) | 13.0 min at tt, 8.7 to 14.4 min at the other corners, 9.2 min at 750 MS/s | 10 min |
+| wakeup | 4 | 11.3 min at tt, 8.0 to 11.4 min at the other corners | 6 min |
 | compressive | 1 | 13.4 min | 5 min |
-| common_mode | 1 (both shifts) | 13.3 min | |
-| bubble | 1 | 8.8 min | |
-| trim | 16 (4 samples at 4 corners) | 3.3 to 5.5 min, 66 min in all | 4 min |
-| model | 4 | 10.3 min at tt, 8.3 to 11.4 min at the other corners | 12 min |
-| offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 8 to 14 s | 30 s |
-| encoder | 4 | 3.4 to 4.3 min | |
-| slice | 4 | 21 to 24 s | |
-| track_hold, clock_phases, ladder, bias | 4 each | 46 s or less | |
-| latch_offset | 20 | 2 s | |
+| common_mode | 1 (both shifts) | 14.1 min | |
+| bubble | 1 | 8.7 min | |
+| trim | 16 (4 samples at 4 corners) | 3.2 to 6.1 min, 66 min in all | 4 min |
+| model | 4 | 10.4 min at tt, 8.8 to 11.2 min at the other corners | 12 min |
+| offset | 81 (20 samples at 4 corners, and the nominal run at ss_cold for the tail margin) | 7 to 16 s | 30 s |
+| encoder | 4 | 3.0 to 4.5 min | |
+| slice | 4 | 18 to 24 s | |
+| track_hold, clock_phases, ladder, bias | 4 each | 48 s or less | |
+| latch_offset | 20 | 2 to 3 s | |
 | logic, flow | 1 each | 1 s and 1.2 min | 10 min |
 | slice configuration | DRC, LVS, extraction, 3 slice runs, layout fault | about 2 min of wall time in all | 5 min |
 | faults | clock gate polarity (wake-up at tt), array tap swap (model at tt), LFSR tap | 10 min of wall time in all | 20 min |
